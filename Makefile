@@ -1,0 +1,35 @@
+# nemtrim build
+
+BUILD := build
+IVERILOG := iverilog -g2012
+RTL := rtl/sar_controller.sv
+
+.PHONY: all rtl test test-sar trim-cases signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/sar_cosim.vvp $(BUILD)/rtl/sar_controller_tb.vvp
+
+$(BUILD)/rtl/sar_cosim.vvp: rtl/sar_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/rtl/sar_controller_tb.vvp: tb/sar_controller_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -o $@ $^
+
+test: all
+	python3 -m pytest -v tests
+	$(MAKE) test-sar
+
+test-sar: $(BUILD)/rtl/sar_controller_tb.vvp
+	vvp -n $<
+
+trim-cases: all
+	python3 tools/trim_cases.py
+
+signoff: all
+	signoff run signoff/nemtrim.toml
+
+clean:
+	rm -rf $(BUILD)/rtl

@@ -1,0 +1,45 @@
+* Stage 1 cascode LNA
+.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=16.6
+
+* Block DC at the input
+* 5 pF, so its reactance (13 ohm) costs only 0.85 nH more gate coil.
+xblock g1 gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Feed the gate bias
+* 5 kohm sets the gate settling after enable through the 5 pF block (tau near 30 ns)
+* and costs under 0.1 dB of noise.
+xbias vb1 gate vss sky130_fd_pr__res_high_po w=0.35 l=4.05
+
+* Add gate-source MIM
+* 0.65 pF with the device's 0.16 pF gives 0.82 pF, so omega_T,eff/omega_0 is near 3.3
+* and Gm1 reaches 0.06 S with the pad and ESD loading the input.
+xcgs gate s1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* Amplify with 112 reference fingers of gm_bias
+* 2 um fingers at L = 0.15 um, 3.5 mA at gm/Id near 12 (gm near 42 mS at tt).
+xinput mid gate s1 vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=112
++ ad=32.48 as=33.06 pd=256.5 ps=261.1
+
+* Cascode from the supply
+* Same fingers as the input device, so the input device sits near the reference finger's
+* drain voltage (vdd less one gate-source drop).
+xcascode d1 vdd mid vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=112
++ ad=32.48 as=33.06 pd=256.5 ps=261.1
+
+* Tune the tank
+* 0.36 pF at side 13.2 um resonates Ld1 = 2.45 nH at 2.44 GHz with 1.2 pF of stage-2 input.
+* Set tank_side for another load: C = 2 fF/um2 * (side + 0.15)^2.
+xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
+
+* Load the tank
+* 95 ohm in parallel with the Ld1 loss (376 ohm at Q 10) gives Z1 near 75 ohm and Q near 2.
+xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=0.75
+
+* Add wire estimates
+cwire_g1 g1 vss 20f
+cwire_gate gate vss 10f
+cwire_s1 s1 vss 20f
+cwire_mid mid vss 10f
+cwire_d1 d1 vss 30f
+
+.ends stage1

@@ -1,0 +1,72 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit existed. The table keeps each finding with its failing
+case, its severity, the fix taken into the plan and the run that covers it. Results name the run
+that produced them; a run that has not been made yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - A current DAC on one stage-2 device spans only 3.1 to 3.7 dB, because gm grows as I^0.5 to
+       I^0.6 at gm/Id of 4 to 10. The spread of 4.5 dB or more then misses gain_high at ss_hot
+       and ss_cold.
+     - serious
+     - Stage 2 is 30 + code identical unit slices at constant current density, switched at their
+       own cascodes, so gain follows 30 + code at every inversion level.
+     - dac bench at every corner (dac_step, dac_span, untrimmed_gain)
+     - RESULT_1
+   * - 2
+     - res_high_po sets part of Z1 and the output termination, so the poly corner moves the gain.
+       At ss, 85 C, passives low the trim ends at 11111 near 12.8 to 13.9 dB. The MIM corner
+       detunes a high-Q tank.
+     - serious
+     - Constant-gm bias on res_high_po for stage 1, stage-1 tank loaded to a Q near 2, corners
+       paired with the passives that widen the spread.
+     - trim and dac benches at the four corners
+     - RESULT_2
+   * - 3
+     - A trim started in the low range, or a re-trim from 00000 or 11111, steps the output
+       detector at E0. With a 60 to 75 ns detector time constant the residual at the bit-4
+       strobe is 0.35 to 0.9 dB.
+     - serious
+     - Detector time constant at most 25 ns.
+     - ``make trim-cases`` (low-range start, re-trims from 00000 and 11111); detector bench
+       time constant
+     - RESULT_3
+   * - 4
+     - A Z1 of 100 ohm swings the stage-1 drain 316 mV at -20 dBm and leaves stage 2 without
+       headroom at ss_cold and code 11111.
+     - serious
+     - Gm1 near 0.06 S, Z1 near 75 ohm, gm2 near 50 mS, output cascodes sized for the high range.
+     - compression and trimlevel benches, least headroom on the peak
+     - RESULT_4
+   * - 5
+     - en low reset the code, so the part ran untrimmed after the first power-down.
+     - serious
+     - A separate rst_n resets the controller. en low aborts a trim and keeps code and done.
+     - ``make trim-cases`` (en dropped and raised); controller testbench
+     - RESULT_5
+   * - 6
+     - trim_start held high through an en toggle looked like a new start on unsettled blocks.
+     - moderate
+     - en through a two-flop synchroniser, trim_start change detector that resets to 1,
+       trim_start at least t_ready after en.
+     - controller testbench (held through rst_n and en, en released at each clock phase);
+       startup bench gives t_ready
+     - RESULT_6
+   * - 7
+     - The trim bench needs about 1.4 us of transient, and all runs add up to 170 to 210 CPU
+       minutes, against the plan's 90.
+     - moderate
+     - Run time re-estimated; circuit faults act on AC benches.
+     - trim bench run time and CI wall time
+     - RESULT_7

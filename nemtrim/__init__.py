@@ -1,0 +1,1 @@
+"""nemtrim measurement and model code."""

@@ -1,0 +1,268 @@
+"""Whole-circuit trim bench
+
+Run by the sign-off tool once a corner and sample: a transient of the whole circuit through reset,
+enable and a trim with both tones, then AC of the amplifier at the code that the trim reached.
+NEMTRIM_TRIM_CASE picks one of the whole-circuit cases; the default is the plain trim.
+"""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from nemtrim import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 2.44e9
+PERIOD = 50e-9
+T_READY = 300e-9
+EN_RISE = 60e-9
+RFIN_PEAK = 20e-3
+REFIN_PEAK = 112e-3
+CASES = ("plain", "low_range_start", "retrim_from_00000", "retrim_from_11111", "en_toggle")
+
+
+class Plan:
+    """Times of the bench's events for one case."""
+
+    def __init__(self, case):
+        self.case = case
+        self.trims = [self.first_edge_after(EN_RISE + T_READY)]
+        self.en_low = None
+        if case.startswith("retrim"):
+            self.trims.append(self.first_edge_after(self.trims[0] + 1100e-9))
+        if case == "en_toggle":
+            self.en_low = (self.trims[0] + 1100e-9, self.trims[0] + 1300e-9)
+        if self.en_low:
+            self.stop = self.en_low[1] + T_READY + 100e-9
+        else:
+            self.stop = self.trims[-1] + 1150e-9
+
+    @staticmethod
+    def first_edge_after(moment):
+        return np.ceil(moment / PERIOD) * PERIOD
+
+    def tone_envelopes(self):
+        """PWL envelopes (0 or 1) of the rfin and refin tones."""
+        rfin = [(0, 1)]
+        refin = [(0, 1)]
+        if len(self.trims) > 1:
+            cut = self.trims[1] - 200e-9
+            absent = refin if self.case == "retrim_from_00000" else rfin
+            absent[:] = [(0, 0), (cut, 0), (cut + 1e-9, 1)]
+        return rfin, refin
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def logic_pwl(edges, vdd, start_high=False, rise=1e-9):
+    """PWL of a logic signal that toggles at each time in edges."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
+    for moment in edges:
+        points.append((moment, level))
+        level = vdd - level
+        points.append((moment + rise, level))
+    return pwl(points)
+
+
+def netlist_text(path):
+    """Read a netlist with its relative .include lines inlined and $ROOT filled in."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines.append(netlist_text(Path(path).parent / words[1].strip('"')))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def transient_deck(plan, vdd, header, cells):
+    rfin_envelope, refin_envelope = plan.tone_envelopes()
+    trim_starts = []
+    for moment in plan.trims:
+        trim_starts += [moment + 2e-9, moment + 2e-9 + 4 * PERIOD]
+    en_edges = [EN_RISE] + (list(plan.en_low) if plan.en_low else [])
+    range_high = plan.case != "low_range_start"
+    return f"""nemtrim whole-circuit trim, case {plan.case}
+.include {header}
+.include {cells}
+{netlist_text(ROOT / "circuit" / "nemtrim.sp")}
+
+vsup vdd 0 {vdd}
+vbench bench 0 {vdd}
+
+* tones through 50 ohm, refin terminated on the board
+venvin envin 0 {pwl(rfin_envelope)}
+brfin srfin 0 v = {RFIN_PEAK} * v(envin) * sin(2 * pi * {FREQUENCY} * time)
+rsrfin srfin rfin 50
+venvref envref 0 {pwl(refin_envelope)}
+brefin srefin 0 v = {REFIN_PEAK} * v(envref) * sin(2 * pi * {FREQUENCY} * time)
+rsrefin srefin refin 50
+rterm refin 0 50
+rload rfout 0 50
+
+* reference current from the bench supply
+iref bench iref dc 20u
+rref bench iref 10meg
+
+* clock and control pins through 50 ohm, 1 ns edges
+vclk sclk 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
+rclk sclk clk 50
+vrst srst 0 {logic_pwl([30e-9], vdd)}
+rrst srst rst_n 50
+ven sen 0 {logic_pwl(en_edges, vdd)}
+ren sen en 50
+vstart sstart 0 {logic_pwl(trim_starts, vdd)}
+rstart sstart trim_start 50
+vrange srange 0 {vdd if range_high else 0}
+rrange srange range 50
+
+xdut vdd 0 rfin rfout refin iref clk rst_n en range trim_start
++ code0 code1 code2 code3 code4 done nemtrim
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
+tran 15p {plan.stop:.6g} 0 15p
+wrdata trim_tran.txt v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
+.endc
+.end
+"""
+
+
+def ac_deck(code, vdd, header, cells):
+    bits = "\n".join(f"vbit{k} bit{k} 0 {vdd if code >> k & 1 else 0}" for k in range(5))
+    return f"""nemtrim gain at the trimmed code {code:05b}
+.include {header}
+.include {cells}
+{netlist_text(ROOT / "circuit" / "nemtrim.sp")}
+{netlist_text(ROOT / "benches" / "fixtures.sp")}
+
+vsup vdd 0 {vdd}
+{bits}
+vrng bitrng 0 {vdd}
+vp1 s1 0 dc 0 ac 1
+rp1 s1 rfin 50
+rp2 rfout 0 50
+xdut vdd 0 rfin rfout bit0 bit1 bit2 bit3 bit4 bitrng amp_fixture
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 {FREQUENCY} {FREQUENCY}
+wrdata trim_ac_high.txt v(s1) v(rfout)
+alter vrng dc = 0
+ac lin 1 {FREQUENCY} {FREQUENCY}
+wrdata trim_ac_low.txt v(s1) v(rfout)
+.endc
+.end
+"""
+
+
+def crossings(time_axis, value, threshold, rising=True):
+    """Times where value crosses threshold in one direction, linearly interpolated."""
+    above = value > threshold
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    share = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time_axis[index] + share * (time_axis[index + 1] - time_axis[index])
+
+
+def read_code(data, moment, vdd):
+    code = 0
+    index = np.searchsorted(data["time"], moment)
+    for k in range(5):
+        level = data[f"v(code{k})"][index]
+        if vdd * 0.2 < level < vdd * 0.8:
+            raise spice.SpiceOutputError(f"code{k} at {level:.3f} V is no logic level")
+        code |= int(level > vdd / 2) << k
+    return code
+
+
+def measure_trim(data, plan, vdd):
+    """Done time, code and idle power of each trim in the transient."""
+    start = crossings(data["time"], data["v(trim_start)"], vdd / 2)
+    done = crossings(data["time"], data["v(done)"], vdd / 2)
+    results = []
+    for launched in start[::2]:
+        later = done[done > launched]
+        if later.size == 0:
+            raise spice.SpiceOutputError(f"done never rose after the trim started at {launched * 1e9:.1f} ns")
+        done_at = later[0]
+        code = read_code(data, done_at + 20e-9, vdd)
+
+        # Average the supply current over two whole periods, a period after done
+        window = (data["time"] >= done_at + PERIOD) & (data["time"] <= done_at + 3 * PERIOD)
+        if data["time"][-1] < done_at + 3 * PERIOD:
+            raise spice.SpiceOutputError("transient ends before the power window")
+        current = -np.trapezoid(data["i(vsup)"][window], data["time"][window]) / (2 * PERIOD)
+        results.append({"done_ns": (done_at - launched) * 1e9, "code": code,
+                        "power_mw": current * vdd * 1e3, "done_at": done_at})
+    return results
+
+
+def s21_db(path):
+    data = spice.read_wrdata(path, ["frequency", "v(s1)", "v(rfout)"])
+    return float(20 * np.log10(np.abs(2 * data["v(rfout)"][0] / data["v(s1)"][0])))
+
+
+def main():
+    began = time.monotonic()
+    case = os.environ.get("NEMTRIM_TRIM_CASE", "plain")
+    if case not in CASES:
+        print(f"error: unknown case {case}; cases are {', '.join(CASES)}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this bench through the sign-off tool", file=sys.stderr)
+        return 2
+    plan = Plan(case)
+
+    try:
+        # Trim the whole circuit
+        print(f"case {case}: transient to {plan.stop * 1e9:.0f} ns", flush=True)
+        (folder / "trim_tran.sp").write_text(transient_deck(plan, vdd, header, cells))
+        spice.run(folder / "trim_tran.sp", folder)
+        data = spice.read_wrdata(folder / "trim_tran.txt", ["time", "v(done)", "i(vsup)"])
+        data = {name: np.real(values) for name, values in data.items()}
+        trims = measure_trim(data, plan, vdd)
+        for number, trim in enumerate(trims[:-1], start=1):
+            print(f"trim {number}: code {trim['code']:05b}, done after {trim['done_ns']:.1f} ns")
+        final = trims[-1]
+        code = final["code"]
+        if plan.en_low:
+            code = read_code(data, data["time"][-1], vdd)
+            print(f"code after en low and high again: {code:05b} (before: {final['code']:05b})")
+            print(f"code_unchanged = {int(code == final['code'])}")
+
+        # Small-signal gain at the reached code
+        print(f"AC at code {code:05b}", flush=True)
+        (folder / "trim_ac.sp").write_text(ac_deck(code, vdd, header, cells))
+        spice.run(folder / "trim_ac.sp", folder)
+        high = s21_db(folder / "trim_ac_high.txt")
+        low = s21_db(folder / "trim_ac_low.txt")
+    except (spice.SpiceOutputError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"s21_high_db = {high:.4f}")
+    print(f"s21_low_db = {low:.4f}")
+    print(f"gain_step_db = {high - low:.4f}")
+    print(f"done_ns = {final['done_ns']:.2f}")
+    print(f"power_mw = {final['power_mw']:.4f}")
+    print(f"run_time_s = {time.monotonic() - began:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
