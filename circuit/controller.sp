@@ -12,7 +12,7 @@ xbcmp cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_1
 
 * convert to digital
 aadc [clk_b rst_n_b en_b range_b trim_start_b cmp_b] [d_clk d_rst_n d_en d_range d_trim_start d_cmp] input_bridge
-.model input_bridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+.model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * controller logic in Icarus
 * The image is compiled from rtl/sar_cosim.sv and rtl/sar_controller.sv into build/rtl, and $ROOT
