@@ -1,19 +1,19 @@
 comparator offset and decision time
 .include ../circuit/nemtrim.sp
-.param vcm=0.33
 
-* supply and 20 MHz clock through a buffer
+* supply, and the strobe as the controller gives it: one 25 ns high phase of the
+* 20 MHz clock every fourth cycle (E2, E6, E10, ...), through a clock buffer
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
+vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 200n)
 rclk clk_src clk_in 50
-xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 
-* differential input: a ramp from -4 mV to +4 mV over 4.1 us, then +0.5 mV stepping to
-* -0.5 mV at 4.5 us; vsp and vsn shift the second run by the measured offset
-vp p_ramp 0 pwl(0 {vcm-2m} 4.1u {vcm+2m} 4.2u {vcm+0.25m} 4.5u {vcm+0.25m} 4.501u {vcm-0.25m})
-vn n_ramp 0 pwl(0 {vcm+2m} 4.1u {vcm-2m} 4.2u {vcm-0.25m} 4.5u {vcm-0.25m} 4.501u {vcm+0.25m})
-vsp p_src p_ramp dc 0
-vsn n_src n_ramp dc 0
+* inputs at the detectors' output common mode. The differential part is first a
+* ramp from -4 mV to +4 mV over 82 strobes (0.1 mV a strobe); the second run
+* alters it to +0.5 mV and then -0.5 mV about the offset that the first one found.
+vcm cm 0 0.33
+vrp p_src cm pulse(-2m 2m 0 16.4u 1n 1 2)
+vrn n_src cm pulse(2m -2m 0 16.4u 1n 1 2)
 
 * detector output impedance: follower and hold cap, then the ripple filter
 r1p p_src hold_p 13k
@@ -31,31 +31,39 @@ xcmp vdd 0 strobe inp inn out strongarm
 save v(out) v(strobe) v(xcmp.dx) v(xcmp.dy) v(vdd)
 
 * find the flip of the ramp
-tran 0.1n 4.1u
+tran 1n 16.4u 0 0.1n
 let half = 0.5*v(vdd)[0]
-meas tran flip_time when v(out)=$&half rise=1
-meas tran start_level find v(out) at=100n
+* the first strobe, at 20 ns, meets the latch still settling from the operating point,
+* so the ramp is read from the second strobe on
+meas tran start_level find v(out) at=300n
+meas tran flip_time when v(out)=$&half rise=1 td=300n
 if (flip_time eq 0) or (start_level gt half)
   echo "comparator: no clean flip in the ramp"
   quit 1
 end
-let strobe_count = floor((flip_time - 20.5n)/50n)
-let strobe_time = 20.5n + strobe_count*50n
-let offset = -4 + 8*strobe_time/4.1u
+* the strobe that flipped the output, and the ramp's differential input there
+let strobe_count = floor((flip_time - 20.5n)/200n)
+let strobe_time = 20.5n + strobe_count*200n
+let offset = -4 + 8*strobe_time/16.4u
 echo "offset_mv = $&offset"
 
-* decide 0.5 mV either side of the offset
-let shift_p = offset*0.5m
-let shift_n = -offset*0.5m
-alter @vsp[dc] = $&shift_p
-alter @vsn[dc] = $&shift_n
-tran 0.1n 4.9u 4.2u
-meas tran rise_strobe when v(strobe)=$&half rise=5
-meas tran rise_decision when v(xcmp.dy)=$&half rise=5
-meas tran fall_strobe when v(strobe)=$&half rise=13
-meas tran fall_decision when v(xcmp.dx)=$&half rise=13
-meas tran out_high find v(out) at=4.45u
-meas tran out_low find v(out) at=4.85u
+* decide 0.5 mV either side of the offset: +0.5 mV until 1 us, then -0.5 mV
+let p_hi = (offset + 0.5)*0.5m
+let p_lo = (offset - 0.5)*0.5m
+let n_hi = -p_hi
+let n_lo = -p_lo
+alter @vrp[pulse] = [ $&p_hi $&p_lo 1u 1n 1n 1 2 ]
+alter @vrn[pulse] = [ $&n_hi $&n_lo 1u 1n 1n 1 2 ]
+tran 0.1n 2u
+* a new plot: the threshold is taken again from this run's supply
+let half = 0.5*v(vdd)[0]
+* the first strobe after 0.6 us decides +0.5 mV, the first after 1.4 us -0.5 mV
+meas tran rise_strobe when v(strobe)=$&half rise=1 td=0.6u
+meas tran rise_decision when v(xcmp.dy)=$&half rise=1 td=0.6u
+meas tran fall_strobe when v(strobe)=$&half rise=1 td=1.4u
+meas tran fall_decision when v(xcmp.dx)=$&half rise=1 td=1.4u
+meas tran out_high find v(out) at=0.9u
+meas tran out_low find v(out) at=1.9u
 if (rise_decision eq 0) or (fall_decision eq 0) or (out_high lt half) or (out_low gt half)
   echo "comparator: wrong decision at 0.5 mV"
   quit 1

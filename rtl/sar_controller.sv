@@ -19,7 +19,7 @@ module sar_controller (
     localparam logic [4:0] LAST_COUNT = 5'd18;
 
     logic       reset_meta, reset_sync_n;
-    logic       en_meta, en_sync;
+    logic       en_seen, en_meta, en_sync;
     logic       start_seen;
     logic       busy;
     logic       finishing;
@@ -41,13 +41,23 @@ module sar_controller (
         end
     end
 
+    // Catch every low of en
+    // en low clears en_seen at once and the next rising edge sets it again, so a low shorter
+    // than a period, or one taken while clk is stopped, still reaches the synchroniser.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en)
+            en_seen <= 1'b0;
+        else
+            en_seen <= 1'b1;
+    end
+
     // Synchronise en
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
-            en_meta <= en;
+            en_meta <= en_seen;
             en_sync <= en_meta;
         end
     end
@@ -123,7 +133,10 @@ module sar_controller (
     end
 
     // Drive outputs
-    assign done = done_flag && !running;
+    // done falls as soon as a start is seen, ahead of E0, so that a user who launches
+    // trim_start on one edge and samples done at the next (E0) never takes an earlier
+    // trim's done for this one.
+    assign done = done_flag && !running && !start;
     assign dac  = running ? trial : code;
     assign rng  = running ? 1'b1 : range;
 

@@ -6,6 +6,8 @@ module sar_controller_tb;
     localparam real PERIOD = 50.0;
 
     logic       clk = 1'b0;
+    logic       clk_running = 1'b1;
+    logic       done_sampled;
     logic       rst_n = 1'b1;
     logic       en = 1'b0;
     logic       range = 1'b0;
@@ -43,7 +45,11 @@ module sar_controller_tb;
         .strobe_en  (strobe_en)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The clock can be stopped low, as a microcontroller gates it in sleep
+    always #(PERIOD / 2) if (clk_running || clk) clk = ~clk;
+
+    // A user's flop on done, clocked on rising edges
+    always @(posedge clk) done_sampled <= done;
 
     // Model the comparator and its SR latch
     // The output envelope is the larger when the trial code is above the target, and the
@@ -95,6 +101,8 @@ module sar_controller_tb;
         start_time = $realtime;
         #1 trim_start = 1'b1;
         @(posedge clk) #1;
+        check(done_sampled == 1'b0,
+              $sformatf("%s: a flop clocked at E0 samples done low", label));
         check(done == 1'b0 && dac == 5'b10000 && rng == 1'b1,
               $sformatf("%s: E0 lowers done, loads 10000, forces range", label));
         edges = 0;
@@ -191,6 +199,42 @@ module sar_controller_tb;
             expect_idle(20, 5'd22, 1'b0, $sformatf("en back after E%0d: no restart", abort_edge));
         end
         run_trim(22, "trim after aborts");
+
+        // A 40 ns low of en between two rising edges still aborts
+        foreach (abort_edges[k]) begin
+            int abort_edge;
+            abort_edge = abort_edges[k];
+            target = 3;
+            trim_start = 1'b0;
+            repeat (2) @(posedge clk);
+            #1 trim_start = 1'b1;
+            repeat (abort_edge) @(posedge clk);
+            #5 en = 1'b0;
+            #40 en = 1'b1;
+            repeat (4) @(posedge clk);
+            #1;
+            check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
+                  $sformatf("40 ns en low after E%0d: dac back to code 22, done low", abort_edge));
+            expect_idle(30, 5'd22, 1'b0, $sformatf("40 ns en low after E%0d: no restart", abort_edge));
+        end
+        run_trim(22, "trim after short en lows");
+
+        // en low while clk is stopped aborts the trim, which does not resume on wake-up
+        target = 3;
+        trim_start = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 trim_start = 1'b1;
+        repeat (7) @(posedge clk);
+        @(negedge clk) clk_running = 1'b0;
+        #100 en = 1'b0;
+        #300 en = 1'b1;
+        #100 clk_running = 1'b1;
+        repeat (4) @(posedge clk);
+        #1;
+        check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
+              "en low with clk stopped: dac back to code 22, done low");
+        expect_idle(30, 5'd22, 1'b0, "en low with clk stopped: the old trim does not resume");
+        run_trim(22, "trim after a stopped clock");
 
         // Release en at each clock phase
         for (phase = 0; phase < 50; phase += 5) begin
