@@ -32,3 +32,65 @@ Gate coil larger than planned
    The plan's 3.8 nH gate coil assumed no DC block and no pad. With the 5 pF DC block, the
    150 fF pad and the ESD diodes, the match needs 5.5 nH, so the gate-coil loss costs about
    0.5 dB against the planned 0.3 dB.
+
+Tank tuned for a lighter stage-2 load
+   The stage-1 tank was first tuned for 1.2 pF of stage-2 input. The built stage 2 loads it with
+   about 1.0 pF, which moved the peak above the band. The tank capacitor (tank_side) is now
+   16.6 um, which centres the stage-1 peak at 2.44 GHz again.
+
+Stage 2, slices and bias
+------------------------
+
+PMOS replica master out of saturation at ss_cold
+   The regular-threshold PMOS master of the slice replica left no drain headroom at 1.62 V and
+   -40 C. It is now an lvt PMOS.
+
+Generated cascode bias failed at 1.62 V
+   A cascode bias generated from a diode stack could not fit under 1.62 V with the slice's
+   input device and the tank drop. The switches now drive each cascode gate line to vdd when
+   the group conducts and to ground when it does not.
+
+Range step and gain missed at tt
+   The first slices gave a 13.1 dB range step and 1.2 dB too little gain at tt. Narrower
+   cascodes moved their pole away from the band, and with the gate lines at vdd the step is
+   12.0 dB.
+
+Loss in the stage-2 input divider
+   The AC coupling from stage 1 into the slice gates divided the signal against the gate
+   capacitance. A 16 pF input block and 8 um fingers brought the loss under 0.2 dB.
+
+Slice current follows vdd
+   The replica does not track the supply, so the slice current moves by -3 % to +6 % between
+   1.62 V and 1.98 V. The trim absorbs this, and it is left as it is.
+
+Trim loop
+---------
+
+Controller clocked twice on one edge
+   In the first whole-circuit trim, done never rose. The input bridge had an unknown band
+   between its low and high thresholds, and a clock edge that crossed it in several 15 ps time
+   steps gave two rising edges to the logic. Both thresholds of the input bridge are now at half
+   the supply, so each edge is seen once.
+
+Detectors need 1.8 us after en
+   The startup bench gave t_ready of about 1.7 to 1.9 us at the four corners, set by the DC
+   level of the detector followers, not by the bias. The trim bench launches trim_start 2 us
+   after en.
+
+Comparator decided wrongly 0.5 mV from its offset
+   With a strobe on every 50 ns clock, 5 of 20 mismatch samples gave the wrong decision 0.5 mV
+   either side of the offset found on the ramp. The input pair's kickback charges the detector
+   hold capacitors, and 50 ns is too short for that charge to decay, so each decision pulled the
+   next one. The controller strobes only every fourth clock (200 ns), and the bench now strobes
+   the same way. A 1 ns time step also gave wrong decisions, so the ramp runs at 0.1 ns.
+
+Controller missed a short en low
+   A low of en that fell between two rising clock edges, or came while the clock was stopped,
+   never reached the two-flop synchroniser, so the trim went on with the bias powered down. A
+   flop that en clears at once and the next rising edge sets now sits ahead of the
+   synchroniser.
+
+done still high at E0 of a re-trim
+   done was cleared only after E0, so a user who launched trim_start on one edge and sampled done
+   at the next saw the earlier trim's done. done is now also held low by a start that has been
+   seen but not yet taken, which lowers it within the launching period.
