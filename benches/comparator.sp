@@ -17,13 +17,13 @@ vrn n_src cm pulse(2m -2m 0 16.4u 1n 1 2)
 
 * detector output impedance: follower and hold cap, then the ripple filter
 r1p p_src hold_p 13k
-c1p hold_p 0 0.8p
-r2p hold_p inp 10k
-c2p inp 0 0.1p
+c1p hold_p 0 1p
+r2p hold_p inp 2k
+c2p inp 0 0.2p
 r1n n_src hold_n 13k
-c1n hold_n 0 0.8p
-r2n hold_n inn 10k
-c2n inn 0 0.1p
+c1n hold_n 0 1p
+r2n hold_n inn 2k
+c2n inn 0 0.2p
 
 xcmp vdd 0 strobe inp inn out strongarm
 

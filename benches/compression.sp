@@ -23,6 +23,15 @@ xdut vdd 0 rfin rfout bit0 bit1 bit2 bit3 bit4 bitrng amp_fixture
 .control
 set wr_singlescale
 set wr_vecnames
+* stage-1 input and cascode, and the slice input, output and dump cascodes of the 30-slice group
+save v(s1) v(rfout) v(vdd)
+save @m.xdut.xrf.xamp.xcore.xstage1.xinput.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage1.xinput.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrf.xamp.xcore.xstage1.xcascode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage1.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrf.xamp.xcore.xstage2.xcs5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage2.xcs5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrf.xamp.xcore.xstage2.xoc5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage2.xoc5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xrf.xamp.xcore.xstage2.xdc5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage2.xdc5.msky130_fd_pr__nfet_01v8[vdsat]
+set devices = ( m.xdut.xrf.xamp.xcore.xstage1.xinput.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage1.xcascode.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage2.xcs5.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage2.xoc5.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage2.xdc5.msky130_fd_pr__nfet_01v8 )
+set least = 10
 op
 let high = v(vdd)
 set high = $&high
@@ -36,6 +45,17 @@ foreach codebit 0 1
   alter vbit4 dc = $&level
   tran 10p 160n 0 10p
   wrdata steps_c{$codebit}.txt v(s1) v(rfout)
+
+  * least vds above vdsat on the signal peak
+  foreach device $devices
+    let margin = @{$device}[vds] - @{$device}[vdsat]
+    meas tran margin_least min margin from=80n to=100n
+    if margin_least lt $least
+      set least = "$&margin_least"
+    end
+  end
 end
+let headroom_mv = $least * 1000
+echo "headroom_mv = $&headroom_mv"
 .endc
 .end

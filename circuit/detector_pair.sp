@@ -24,15 +24,15 @@ xmfb vdd gb hb vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=3
 xmsa ha nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=3 ad=2.32 as=3.48 pd=9.16 ps=13.74
 xmsb hb nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=3 ad=2.32 as=3.48 pd=9.16 ps=13.74
 
-* hold caps, 0.8 pF
-xcha ha vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xchb hb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* hold caps, 1.0 pF
+xcha ha vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xchb hb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ripple filter
-* Follower Cgs couples about 6 mV peak-to-peak of RF onto the hold node, so a 10 kohm and
-* 0.1 pF section (with the comparator gate load) removes it before the comparator samples.
-xrfa ha outa vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrfb hb outb vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcfa outa vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcfb outb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The section is only 2 kohm and 0.2 pF, so the hold cap takes the comparator's kickback. Behind
+* 10 kohm, the kickback moved the comparator's threshold by up to 1 mV from one decision to the next.
+xrfa ha outa vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrfb hb outb vss sky130_fd_pr__res_high_po w=0.35 l=1
+xcfa outa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcfb outb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends detector_pair

@@ -78,11 +78,21 @@ Detectors need 1.8 us after en
    after en.
 
 Comparator decided wrongly 0.5 mV from its offset
-   With a strobe on every 50 ns clock, 5 of 20 mismatch samples gave the wrong decision 0.5 mV
-   either side of the offset found on the ramp. The input pair's kickback charges the detector
-   hold capacitors, and 50 ns is too short for that charge to decay, so each decision pulled the
-   next one. The controller strobes only every fourth clock (200 ns), and the bench now strobes
-   the same way. A 1 ns time step also gave wrong decisions, so the ramp runs at 0.1 ns.
+   With a strobe on every 50 ns clock, 5 of 20 mismatch samples at tt gave the wrong decision
+   0.5 mV either side of the offset found on the ramp. The controller strobes only every fourth
+   clock (200 ns), so the bench now strobes the same way, which cleared tt. A 1 ns time step also
+   gave wrong decisions, so the ramp runs at 0.1 ns.
+
+Comparator threshold moved with its last decision
+   At ss_hot one sample still decided wrongly 0.5 mV from its ramp offset. Its decisions
+   alternated over a 1 mV band of input, while the same comparator driven from a stiff source
+   flipped cleanly. The comparator input sat behind the detector's 10 kohm ripple filter with
+   only 0.1 pF, so the kickback of each decision moved the input during the next evaluation. The
+   filter is now 2 kohm and 0.2 pF and the hold cap 1.0 pF, so the hold cap takes the kickback.
+   The detector time constant went from 19 to 22 ns down to 15 to 20 ns at tt. The ripple rose
+   from 0.7 to about 1.0 mV peak-to-peak, above the plan's 0.6 mV. Its period (0.4 ns or less)
+   is short against the comparator's 5 ns decision, and the trim bench at the four corners is the
+   run that shows its effect on the reached gain.
 
 Controller missed a short en low
    A low of en that fell between two rising clock edges, or came while the clock was stopped,

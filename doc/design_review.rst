@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit existed. The table keeps each finding with its failing
-case, its severity, the fix taken into the plan and the run that covers it. Results name the run
-that produced them; a run that has not been made yet says so.
+The plan was reviewed before any circuit existed, and a second reading of the plan and the
+specification later found two cases in the controller's pin behaviour (findings 8 and 9). The
+table keeps each finding with its failing case, its severity, the fix and the run that covers it.
+Results name the run that produced them, and every figure comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -70,3 +71,21 @@ that produced them; a run that has not been made yet says so.
      - Run time re-estimated; circuit faults act on AC benches.
      - trim bench run time and CI wall time
      - RESULT_7
+   * - 8
+     - A low of en shorter than a clock period, or one taken while clk is stopped, is never
+       sampled by the synchroniser. The bias powers down, the trim carries on, and at ff_cold
+       bit 4 is kept, so the code ends at 16 or above (18 dB or more) with done high.
+     - serious
+     - A flop that en clears asynchronously and the next rising clk edge sets sits ahead of the
+       synchroniser, so every low of en aborts the trim.
+     - controller testbench (40 ns lows of en after E1 to E15, en low with clk stopped)
+     - RESULT_8
+   * - 9
+     - After a trim, a user who launches trim_start on a rising edge and samples done at the next
+       edge (E0) still sees the earlier done, removes the tones, and the trim then runs without
+       signal and ends at 00000 or 11111 with done high.
+     - moderate
+     - done is also held low by a start that has been seen but not yet taken, so it falls within
+       the launching period and a flop clocked at E0 samples it low.
+     - controller testbench (a flop on done clocked at E0, at every trim)
+     - RESULT_9

@@ -126,6 +126,16 @@ module sar_controller_tb;
         check_known($sformatf("%s: outputs known after the trim", label));
     endtask
 
+    // Start a trim towards code 3 and return at rising edge E(edge_number)
+    // E0 is the first rising edge after trim_start rises.
+    task automatic start_trim_until(input int edge_number);
+        target = 3;
+        trim_start = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 trim_start = 1'b1;
+        repeat (edge_number + 1) @(posedge clk);
+    endtask
+
     // Watch for a trim that should not start
     task automatic expect_idle(input int periods, input logic [4:0] held_code, input logic held_done,
                                input string label);
@@ -182,49 +192,33 @@ module sar_controller_tb;
         // en takes three rising edges to clear the sequencer, so E15 is the last edge that
         // still aborts before bit 0 lands at E18.5.
         foreach (abort_edges[k]) begin
-            int abort_edge;
-            abort_edge = abort_edges[k];
-            target = 3;
-            trim_start = 1'b0;
-            repeat (2) @(posedge clk);
-            #1 trim_start = 1'b1;
-            repeat (abort_edge) @(posedge clk);
+            start_trim_until(abort_edges[k]);
             #7 en = 1'b0;
             repeat (4) @(posedge clk);
             #1;
             check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
-                  $sformatf("en low after E%0d: dac back to code 22, done low", abort_edge));
-            expect_idle(10, 5'd22, 1'b0, $sformatf("en low after E%0d: stays aborted", abort_edge));
+                  $sformatf("en low after E%0d: dac back to code 22, done low", abort_edges[k]));
+            expect_idle(10, 5'd22, 1'b0, $sformatf("en low after E%0d: stays aborted", abort_edges[k]));
             @(negedge clk) en = 1'b1;
-            expect_idle(20, 5'd22, 1'b0, $sformatf("en back after E%0d: no restart", abort_edge));
+            expect_idle(20, 5'd22, 1'b0, $sformatf("en back after E%0d: no restart", abort_edges[k]));
         end
         run_trim(22, "trim after aborts");
 
         // A 40 ns low of en between two rising edges still aborts
         foreach (abort_edges[k]) begin
-            int abort_edge;
-            abort_edge = abort_edges[k];
-            target = 3;
-            trim_start = 1'b0;
-            repeat (2) @(posedge clk);
-            #1 trim_start = 1'b1;
-            repeat (abort_edge) @(posedge clk);
+            start_trim_until(abort_edges[k]);
             #5 en = 1'b0;
             #40 en = 1'b1;
             repeat (4) @(posedge clk);
             #1;
             check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
-                  $sformatf("40 ns en low after E%0d: dac back to code 22, done low", abort_edge));
-            expect_idle(30, 5'd22, 1'b0, $sformatf("40 ns en low after E%0d: no restart", abort_edge));
+                  $sformatf("40 ns en low after E%0d: dac back to code 22, done low", abort_edges[k]));
+            expect_idle(30, 5'd22, 1'b0, $sformatf("40 ns en low after E%0d: no restart", abort_edges[k]));
         end
         run_trim(22, "trim after short en lows");
 
         // en low while clk is stopped aborts the trim, which does not resume on wake-up
-        target = 3;
-        trim_start = 1'b0;
-        repeat (2) @(posedge clk);
-        #1 trim_start = 1'b1;
-        repeat (7) @(posedge clk);
+        start_trim_until(7);
         @(negedge clk) clk_running = 1'b0;
         #100 en = 1'b0;
         #300 en = 1'b1;
