@@ -104,3 +104,8 @@ done still high at E0 of a re-trim
    done was cleared only after E0, so a user who launched trim_start on one edge and sampled done
    at the next saw the earlier trim's done. done is now also held low by a start that has been
    seen but not yet taken, which lowers it within the launching period.
+
+Comparator slow at ss_cold
+   At ss_cold the comparator takes 11.6 to 12.9 ns to decide 0.5 mV, against the plan's 10 ns.
+   The strobe stays high for 25 ns and the controller reads the answer at the next falling edge,
+   so the decision is settled well before it is used, and the comparator is left as it is.

@@ -24,7 +24,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - Stage 2 is 30 + code identical unit slices at constant current density, switched at their
        own cascodes, so gain follows 30 + code at every inversion level.
      - dac bench at every corner (dac_step, dac_span, untrimmed_gain)
-     - RESULT_1
+     - dac bench at the four corners: largest step 0.285 to 0.289 dB, span 6.22 to 6.28 dB, midscale gain 13.07 dB (ss_hot) to 17.65 dB (ff_cold), a spread of 4.58 dB.
    * - 2
      - res_high_po sets part of Z1 and the output termination, so the poly corner moves the gain.
        At ss, 85 C, passives low the trim ends at 11111 near 12.8 to 13.9 dB. The MIM corner
@@ -33,7 +33,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - Constant-gm bias on res_high_po for stage 1, stage-1 tank loaded to a Q near 2, corners
        paired with the passives that widen the spread.
      - trim and dac benches at the four corners
-     - RESULT_2
+     - Trim bench: 15.04 dB at code 01110 (tt), 14.97 dB at 11011 (ss_hot), 15.16 dB at 01010 (ss_cold) and 14.99 dB at 00100 (ff_cold). The crossings have not been run yet.
    * - 3
      - A trim started in the low range, or a re-trim from 00000 or 11111, steps the output
        detector at E0. With a 60 to 75 ns detector time constant the residual at the bit-4
@@ -49,7 +49,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - serious
      - Gm1 near 0.06 S, Z1 near 75 ohm, gm2 near 50 mS, output cascodes sized for the high range.
      - compression and trimlevel benches, least headroom on the peak
-     - RESULT_4
+     - At -20 dBm in the low range (compression bench) the least margin above vdsat is 469 mV (ss_hot); at the trim level (trimlevel bench) it is 442 mV (ss_hot). Compression is -15.7 to -18.0 dBm.
    * - 5
      - en low reset the code, so the part ran untrimmed after the first power-down.
      - serious
@@ -63,7 +63,7 @@ Results name the run that produced them, and every figure comes from the schemat
        trim_start at least t_ready after en.
      - controller testbench (held through rst_n and en, en released at each clock phase);
        startup bench gives t_ready
-     - RESULT_6
+     - Controller testbench: 372 checks passed, 0 failed. Startup bench: t_ready 1674 to 1866 ns over the four corners; the trim bench launches trim_start 2 us after en.
    * - 7
      - The trim bench needs about 1.4 us of transient, and all runs add up to 170 to 210 CPU
        minutes, against the plan's 90.
@@ -79,7 +79,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - A flop that en clears asynchronously and the next rising clk edge sets sits ahead of the
        synchroniser, so every low of en aborts the trim.
      - controller testbench (40 ns lows of en after E1 to E15, en low with clk stopped)
-     - RESULT_8
+     - Controller testbench: every 40 ns low and the low with clk stopped aborts the trim (372 passed, 0 failed). The controller without the flop failed 14 of these checks.
    * - 9
      - After a trim, a user who launches trim_start on a rising edge and samples done at the next
        edge (E0) still sees the earlier done, removes the tones, and the trim then runs without
@@ -88,4 +88,4 @@ Results name the run that produced them, and every figure comes from the schemat
      - done is also held low by a start that has been seen but not yet taken, so it falls within
        the launching period and a flop clocked at E0 samples it low.
      - controller testbench (a flop on done clocked at E0, at every trim)
-     - RESULT_9
+     - Controller testbench: the flop samples done low at E0 in all 29 trims. The controller without the fix failed 26 of them (every trim that followed a completed one).
