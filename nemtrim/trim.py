@@ -189,7 +189,7 @@ def measure_trim(data, plan, vdd):
     start = crossings(data["time"], data["v(trim_start)"], vdd / 2)
     done = crossings(data["time"], data["v(done)"], vdd / 2)
     results = []
-    for launched in start[::2]:
+    for launched in start:
         later = done[done > launched]
         if later.size == 0:
             raise spice.SpiceOutputError(f"done never rose after the trim started at {launched * 1e9:.1f} ns")
@@ -200,7 +200,8 @@ def measure_trim(data, plan, vdd):
         window = (data["time"] >= done_at + PERIOD) & (data["time"] <= done_at + 3 * PERIOD)
         if data["time"][-1] < done_at + 3 * PERIOD:
             raise spice.SpiceOutputError("transient ends before the power window")
-        current = -np.trapezoid(data["i(vsup)"][window], data["time"][window]) / (2 * PERIOD)
+        span = data["time"][window][-1] - data["time"][window][0]
+        current = -np.trapezoid(data["i(vsup)"][window], data["time"][window]) / span
         results.append({"done_ns": (done_at - launched) * 1e9, "code": code,
                         "power_mw": current * vdd * 1e3, "done_at": done_at})
     return results
