@@ -109,3 +109,14 @@ Comparator slow at ss_cold
    At ss_cold the comparator takes 11.6 to 12.9 ns to decide 0.5 mV, against the plan's 10 ns.
    The strobe stays high for 25 ns and the controller reads the answer at the next falling edge,
    so the decision is settled well before it is used, and the comparator is left as it is.
+
+Benches
+-------
+
+Re-trim cases measured the wrong trim
+   The first run of ``make trim-cases`` failed both re-trim cases with codes 00001 and 11110.
+   The trim bench took every second rising edge of trim_start as a launch, so it read the first
+   trim instead of the re-trim. The first trim itself ended one code off, because the absent
+   tone came back 900 ns after its E0, in time for the bit-0 strobe. The bench now takes every
+   launch, and the tone returns 1100 ns after the first trim starts (after its done), 200 ns
+   ahead of the re-trim.

@@ -31,7 +31,8 @@ class Plan:
         self.trims = [self.first_edge_after(EN_RISE + T_READY)]
         self.en_low = None
         if case.startswith("retrim"):
-            self.trims.append(self.first_edge_after(self.trims[0] + 1100e-9))
+            # The absent tone returns after the first trim's done, 200 ns ahead of the re-trim
+            self.trims.append(self.first_edge_after(self.trims[0] + 1300e-9))
         if case == "en_toggle":
             self.en_low = (self.trims[0] + 1100e-9, self.trims[0] + 1300e-9)
         if self.en_low:

@@ -13,8 +13,8 @@ LOG = ROOT / "build" / "signoff" / "nemtrim.sim.trim" / "spec" / "trim" / "tt" /
 CASES = {
     "plain": "Trim from reset with both tones.",
     "low_range_start": "Trim started with the range pin low; the trim forces the high range.",
-    "retrim_from_00000": "A trim with the refin tone absent ends at 00000; the re-trim with both tones follows.",
-    "retrim_from_11111": "A trim with the rfin tone absent ends at 11111; the re-trim with both tones follows.",
+    "retrim_from_00000": "A trim with the refin tone absent ends at 00000; the tone returns and the re-trim follows.",
+    "retrim_from_11111": "A trim with the rfin tone absent ends at 11111; the tone returns and the re-trim follows.",
     "en_toggle": "After a trim, en is dropped for 200 ns and raised; code must be unchanged.",
 }
 
@@ -39,7 +39,7 @@ def run_case(case):
     return result.returncode, figures, notes, seconds
 
 
-def verdict(case, figures, reference_code):
+def verdict(case, figures, notes, reference_code):
     try:
         gain = float(figures["s21_high_db"])
         done = float(figures["done_ns"])
@@ -55,6 +55,10 @@ def verdict(case, figures, reference_code):
         faults.append(f"code {code:05b} against {reference_code:05b} from the plain trim")
     if case == "en_toggle" and figures.get("code_unchanged") != "1":
         faults.append("code changed across en")
+    if case.startswith("retrim_from_"):
+        expected = case.removeprefix("retrim_from_")
+        if not any(note.startswith(f"trim 1: code {expected},") for note in notes):
+            faults.append(f"the first trim did not end at {expected}")
     return "failed: " + "; ".join(faults) if faults else "passed"
 
 
@@ -67,7 +71,7 @@ def main():
         if status != 0:
             outcome = f"failed: signoff sim exited {status}"
         else:
-            outcome = verdict(case, figures, reference_code)
+            outcome = verdict(case, figures, notes, reference_code)
         if case == "plain" and "code" in figures:
             reference_code = int(float(figures["code"]))
         print(f"   {outcome}", flush=True)
@@ -81,7 +85,8 @@ def main():
         "``signoff sim signoff/nemtrim.toml trim --corner tt`` once a case with NEMTRIM_TRIM_CASE set.",
         "Every figure comes from the schematic at the typical corner. A case passes when the",
         "high-range gain is 15 +/- 1 dB, done rises within 1000 ns and, after the plain trim, the",
-        "code is within one step of the plain trim's code.",
+        "code is within one step of the plain trim's code. A re-trim case also needs its first",
+        "trim, made with one tone absent, to end at the end code that it names.",
         "",
     ]
     for case, description, figures, notes, outcome, seconds in rows:

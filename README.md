@@ -102,8 +102,9 @@ The whole-circuit cases (a trim started in the low range, re-trims from 00000 an
 
 You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with the packages in requirements.txt, SKY130A under $PDK_ROOT, and signoff, the project's sign-off tool. The last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off.
 
-Run the main job, the whole circuit trimming itself at the typical corner:
+Run the main job, the whole circuit trimming itself at the typical corner (7 to 9 minutes):
 
+    python3 -m pip install -r requirements.txt
     make all
     signoff sim signoff/nemtrim.toml trim --corner tt
 
