@@ -42,7 +42,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - Detector time constant at most 25 ns.
      - ``make trim-cases`` (low-range start, re-trims from 00000 and 11111); detector bench
        time constant
-     - RESULT_3
+     - ``make trim-cases`` at tt (doc/trim_cases.rst): the trim started in the low range and the re-trims from 00000 and 11111 all reach code 01110 and 15.04 dB, as the plain trim does. Detector bench: time constant 12.1 to 20.7 ns over the four corners.
    * - 4
      - A Z1 of 100 ohm swings the stage-1 drain 316 mV at -20 dBm and leaves stage 2 without
        headroom at ss_cold and code 11111.
@@ -55,7 +55,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - serious
      - A separate rst_n resets the controller. en low aborts a trim and keeps code and done.
      - ``make trim-cases`` (en dropped and raised); controller testbench
-     - RESULT_5
+     - ``make trim-cases`` at tt: code 01110 before and after en is dropped for 200 ns and raised, and 15.04 dB at that code. Controller testbench: 372 passed, 0 failed.
    * - 6
      - trim_start held high through an en toggle looked like a new start on unsettled blocks.
      - moderate
