@@ -50,7 +50,7 @@ The controller decides the five bits MSB first in a trial register, four clocks 
 
 ## Results
 
-Every figure comes from the schematic, run with `signoff sim signoff/nemtrim.toml BENCH --corner CORNER` on 2026-12-22 on the netlists of this commit. Mismatch rows use 20 fixed seeds. The limits are the specification's.
+Every figure comes from the schematic, on the netlists of this commit, on 2026-12-22. The trim rows (function_typical to power) are from `signoff run signoff/nemtrim.toml` in CI on a fresh clone; the others are from `signoff sim signoff/nemtrim.toml BENCH --corner CORNER`, one bench at one corner. Mismatch rows use 20 fixed seeds. The limits are the specification's, and a power figure in parentheses lies outside the corner that its row holds.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Every figure comes from the schematic, run with `signoff sim signoff/nemtrim.tom
 | gain_high | trim.s21_high_db | 14 to 16 dB | 15.04 (code 01110) | 14.97 (11011) | 15.16 (01010) | 14.99 (00100) | trim |
 | gain_step | trim.gain_step_db | 10 to 14 dB | 12.06 | 11.97 | 11.97 | 12.17 | trim |
 | done_time | trim.done_ns | at most 1000 ns | 973.4 | 973.6 | 973.7 | 973.4 | trim |
-| power | trim.power_mw | at most 20 mW, tt | 17.35 | (19.99) | (13.14) | (14.73) | trim |
+| power | trim.power_mw | at most 20 mW, tt | 17.36 | (20.00) | (13.14) | (14.73) | trim |
 | startup | startup.started | 1 | 1 | 1 | 1 | 1 | startup |
 | noise_figure | noise.nf_db | at most 5.0 dB | 3.74 | 4.43 | 3.39 | 3.05 | noise |
 | input_match | sparam.s11_max_db | at most -8 dB | -19.1 | -16.9 | -14.4 | -14.1 | sparam |
@@ -112,7 +112,7 @@ Pass the tests (pytest on the measurement code, then the controller testbench):
 
     make test
 
-`signoff run signoff/nemtrim.toml` runs every bench at every corner, the mismatch runs and the planted fault, as CI does (.ci/run). `make trim-cases` runs the whole-circuit cases at tt, about 10 minutes each.
+`signoff run signoff/nemtrim.toml` runs every bench at every corner, the mismatch runs and the planted fault, as CI does (.ci/run, 436 s on this machine). It ends in SIGNOFF OPEN today: the rows that fail are the model, sar and flow rows, whose parts are not built, and each stands in signoff/pending. `make trim-cases` runs the whole-circuit cases at tt, about 10 minutes each.
 
 ## Layout of the project
 
