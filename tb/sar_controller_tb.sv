@@ -136,6 +136,14 @@ module sar_controller_tb;
         repeat (edge_number + 1) @(posedge clk);
     endtask
 
+    // Check, four edges on, that a trim from code 22 was aborted
+    task automatic expect_aborted(input string label);
+        repeat (4) @(posedge clk);
+        #1;
+        check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
+              $sformatf("%s: dac back to code 22, done low", label));
+    endtask
+
     // Watch for a trim that should not start
     task automatic expect_idle(input int periods, input logic [4:0] held_code, input logic held_done,
                                input string label);
@@ -194,10 +202,7 @@ module sar_controller_tb;
         foreach (abort_edges[k]) begin
             start_trim_until(abort_edges[k]);
             #7 en = 1'b0;
-            repeat (4) @(posedge clk);
-            #1;
-            check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
-                  $sformatf("en low after E%0d: dac back to code 22, done low", abort_edges[k]));
+            expect_aborted($sformatf("en low after E%0d", abort_edges[k]));
             expect_idle(10, 5'd22, 1'b0, $sformatf("en low after E%0d: stays aborted", abort_edges[k]));
             @(negedge clk) en = 1'b1;
             expect_idle(20, 5'd22, 1'b0, $sformatf("en back after E%0d: no restart", abort_edges[k]));
@@ -209,10 +214,7 @@ module sar_controller_tb;
             start_trim_until(abort_edges[k]);
             #5 en = 1'b0;
             #40 en = 1'b1;
-            repeat (4) @(posedge clk);
-            #1;
-            check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
-                  $sformatf("40 ns en low after E%0d: dac back to code 22, done low", abort_edges[k]));
+            expect_aborted($sformatf("40 ns en low after E%0d", abort_edges[k]));
             expect_idle(30, 5'd22, 1'b0, $sformatf("40 ns en low after E%0d: no restart", abort_edges[k]));
         end
         run_trim(22, "trim after short en lows");
@@ -223,10 +225,7 @@ module sar_controller_tb;
         #100 en = 1'b0;
         #300 en = 1'b1;
         #100 clk_running = 1'b1;
-        repeat (4) @(posedge clk);
-        #1;
-        check(dac == 5'd22 && code == 5'd22 && done == 1'b0 && rng == range,
-              "en low with clk stopped: dac back to code 22, done low");
+        expect_aborted("en low with clk stopped");
         expect_idle(30, 5'd22, 1'b0, "en low with clk stopped: the old trim does not resume");
         run_trim(22, "trim after a stopped clock");
 
