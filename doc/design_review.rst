@@ -70,7 +70,7 @@ Results name the run that produced them, and every figure comes from the schemat
      - moderate
      - Run time re-estimated; circuit faults act on AC benches.
      - trim bench run time and CI wall time
-     - The trim bench (3.25 us of transient, then AC) ran 410 to 423 s a corner in CI, and the re-trim cases 550 to 629 s. CI's wall time on a fresh clone was 436 s, with the four trim corners run side by side.
+     - The trim bench (3.25 us of transient, then AC) ran 377 to 389 s a corner in CI, and the re-trim cases 569 to 591 s. CI's wall time on a fresh clone was 400 s, with the four trim corners run side by side.
    * - 8
      - A low of en shorter than a clock period, or one taken while clk is stopped, is never
        sampled by the synchroniser. The bias powers down, the trim carries on, and at ff_cold

@@ -112,7 +112,7 @@ Pass the tests (pytest on the measurement code, then the controller testbench):
 
     make test
 
-`signoff run signoff/nemtrim.toml` runs every bench at every corner, the mismatch runs and the planted fault, as CI does (.ci/run, 436 s on this machine). It ends in SIGNOFF OPEN today: the rows that fail are the model, sar and flow rows, whose parts are not built, and each stands in signoff/pending. `make trim-cases` runs the whole-circuit cases at tt, about 10 minutes each.
+`signoff run signoff/nemtrim.toml` runs every bench at every corner, the mismatch runs and the planted fault, as CI does (.ci/run, 400 s on this machine). It ends in SIGNOFF OPEN today: the rows that fail are the model, sar and flow rows, whose parts are not built, and each stands in signoff/pending. `make trim-cases` runs the whole-circuit cases at tt, about 10 minutes each.
 
 ## Layout of the project
 
