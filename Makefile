@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 
-.PHONY: all rtl test test-sar trim-cases plots signoff clean
+.PHONY: all rtl test test-sar trim-cases trim-mismatch crossings plots signoff clean
 
 all: rtl
 
@@ -27,6 +27,12 @@ test-sar: $(BUILD)/rtl/sar_controller_tb.vvp
 
 trim-cases: all
 	python3 tools/trim_cases.py
+
+trim-mismatch: all
+	python3 tools/trim_mismatch.py
+
+crossings: all
+	python3 tools/crossings.py
 
 plots: all
 	python3 tools/plot_dac.py

@@ -1,7 +1,8 @@
 """Whole-circuit trim bench
 
 Run by the sign-off tool once a corner and sample: a transient of the whole circuit through reset,
-enable and a trim with both tones, then AC of the amplifier at the code that the trim reached.
+enable and a trim with both tones, then, in the same netlist and so on the same mismatch sample,
+AC of the amplifier at the code that the trim reached.
 NEMTRIM_TRIM_CASE picks one of the whole-circuit cases; the default is the plain trim.
 """
 import os
@@ -20,6 +21,9 @@ T_READY = 2000e-9
 EN_RISE = 60e-9
 RFIN_PEAK = 20e-3
 REFIN_PEAK = 112e-3
+COSIM_IMAGE = ROOT / "build" / "rtl" / "sar_cosim.vvp"
+FORCED_LINES = ("dac0", "dac1", "dac2", "dac3", "dac4", "rng")
+AVERAGE_WINDOW = 50e-9
 CASES = ("plain", "low_range_start", "retrim_from_00000", "retrim_from_11111", "en_toggle")
 
 
@@ -99,7 +103,8 @@ vbench bench 0 {vdd}
 
 * tones through 50 ohm, refin terminated on the board
 venvin envin 0 {pwl(rfin_envelope)}
-brfin srfin 0 v = {RFIN_PEAK} * v(envin) * sin(2 * pi * {FREQUENCY} * time)
+brfin stone 0 v = {RFIN_PEAK} * v(envin) * sin(2 * pi * {FREQUENCY} * time)
+vac srfin stone dc 0 ac 0
 rsrfin srfin rfin 50
 venvref envref 0 {pwl(refin_envelope)}
 brefin srefin 0 v = {REFIN_PEAK} * v(envref) * sin(2 * pi * {FREQUENCY} * time)
@@ -126,44 +131,57 @@ rrange srange range 50
 xdut vdd 0 rfin rfout refin iref clk rst_n en range trim_start
 + code0 code1 code2 code3 code4 done nemtrim
 
+* code, range and en lines, held by the controller and the bench pins until the AC
+* The AC's operating point restarts the logic in reset, so after the transient these
+* lines are forced to the levels that the trim left. They add no device, so the
+* mismatch sample is the one that was trimmed.
+{force_lines(vdd)}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
+save v(xdut.vdo) v(xdut.vdr) v(xdut.strobe) {" ".join(f"v(xdut.{name})" for name in FORCED_LINES)}
 tran 15p {plan.stop:.6g} 0 15p
 wrdata trim_tran.txt v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
++ v(xdut.vdo) v(xdut.vdr) v(xdut.strobe)
+
+* hold the lines at the levels that the transient ended with
+let high = {vdd}
+{hold_lines(plan.stop)}
+
+* high range, then low range, at the reached code
+save v(srfin) v(rfout)
+alter vac ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+wrdata trim_ac_high.txt v(srfin) v(rfout)
+alter vforce_rng dc = 0
+ac lin 1 {FREQUENCY} {FREQUENCY}
+wrdata trim_ac_low.txt v(srfin) v(rfout)
 .endc
 .end
 """
 
 
-def ac_deck(code, vdd, header, cells):
-    bits = "\n".join(f"vbit{k} bit{k} 0 {vdd if code >> k & 1 else 0}" for k in range(5))
-    return f"""nemtrim gain at the trimmed code {code:05b}
-.include {header}
-.include {cells}
-{netlist_text(ROOT / "circuit" / "nemtrim.sp")}
-{netlist_text(ROOT / "benches" / "fixtures.sp")}
+def force_lines(vdd):
+    lines = []
+    for name in FORCED_LINES:
+        lines += [f"rforce_{name} xdut.{name} force_{name} 1e12", f"vforce_{name} force_{name} 0 0"]
+    lines += ["rforce_en en force_en 1e12", f"vforce_en force_en 0 {vdd}"]
+    return "\n".join(lines)
 
-vsup vdd 0 {vdd}
-{bits}
-vrng bitrng 0 {vdd}
-vp1 s1 0 dc 0 ac 1
-rp1 s1 rfin 50
-rp2 rfout 0 50
-xdut vdd 0 rfin rfout bit0 bit1 bit2 bit3 bit4 bitrng amp_fixture
 
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin 1 {FREQUENCY} {FREQUENCY}
-wrdata trim_ac_high.txt v(s1) v(rfout)
-alter vrng dc = 0
-ac lin 1 {FREQUENCY} {FREQUENCY}
-wrdata trim_ac_low.txt v(s1) v(rfout)
-.endc
-.end
-"""
+def hold_lines(stop):
+    """Control lines that read each forced line at the end of the transient and hold it there."""
+    lines = []
+    for name in FORCED_LINES:
+        lines += [f"meas tran end_{name} find v(xdut.{name}) at={stop - 1e-9:.6g}",
+                  f"let level_{name} = (end_{name} gt high/2) * high",
+                  f"alter vforce_{name} dc = $&level_{name}",
+                  f"echo \"forced_{name} = $&level_{name}\"",
+                  f"alter rforce_{name} = 0.1"]
+    lines.append("alter rforce_en = 0.1")
+    return "\n".join(lines)
 
 
 def crossings(time_axis, value, threshold, rising=True):
@@ -208,9 +226,46 @@ def measure_trim(data, plan, vdd):
     return results
 
 
+def strobe_levels(data, trim_start, done_at, vdd):
+    """Average vdo and vdr over the 50 ns before each strobe of one trim, bit 4 first."""
+    strobes = crossings(data["time"], data["v(xdut.strobe)"], vdd / 2)
+    strobes = strobes[(strobes > trim_start) & (strobes < done_at)]
+    if strobes.size != 5:
+        raise spice.SpiceOutputError(f"{strobes.size} strobes in the trim, not 5")
+    levels = []
+    for moment in strobes:
+        window = (data["time"] >= moment - AVERAGE_WINDOW) & (data["time"] <= moment)
+        span = data["time"][window][-1] - data["time"][window][0]
+        if span < 0.9 * AVERAGE_WINDOW:
+            raise spice.SpiceOutputError("too few points before a strobe")
+        levels.append(tuple(np.trapezoid(data[name][window], data["time"][window]) / span
+                            for name in ("v(xdut.vdo)", "v(xdut.vdr)")))
+    return levels
+
+
+def forced_code(text, vdd):
+    """The code and range that the AC forces, from the levels that the deck echoed."""
+    levels = spice.read_figures(text, [f"forced_{name}" for name in FORCED_LINES])
+    bits = {}
+    for name in FORCED_LINES:
+        level = levels[f"forced_{name}"]
+        if level not in (0.0, vdd):
+            raise spice.SpiceOutputError(f"{name} forced to {level} V, no logic level")
+        bits[name] = int(level == vdd)
+    return sum(bits[f"dac{k}"] << k for k in range(5)), bits["rng"]
+
+
 def s21_db(path):
-    data = spice.read_wrdata(path, ["frequency", "v(s1)", "v(rfout)"])
-    return float(20 * np.log10(np.abs(2 * data["v(rfout)"][0] / data["v(s1)"][0])))
+    data = spice.read_wrdata(path, ["frequency", "v(srfin)", "v(rfout)"])
+    if abs(data["frequency"][0].real - FREQUENCY) > 1e6:
+        raise spice.SpiceOutputError(f"{path.name}: no point at 2.44 GHz")
+    return float(20 * np.log10(np.abs(2 * data["v(rfout)"][0] / data["v(srfin)"][0])))
+
+
+def check_image():
+    """Stop before the transient when the controller's co-simulation image is missing."""
+    if not COSIM_IMAGE.is_file() or COSIM_IMAGE.stat().st_size == 0:
+        raise spice.SpiceOutputError(f"the controller image {COSIM_IMAGE} is missing; build it with 'make rtl'")
 
 
 def main():
@@ -230,11 +285,14 @@ def main():
     plan = Plan(case)
 
     try:
-        # Trim the whole circuit
-        print(f"case {case}: transient to {plan.stop * 1e9:.0f} ns", flush=True)
+        check_image()
+
+        # Trim the whole circuit, then take its gain at the reached code
+        print(f"case {case}: transient to {plan.stop * 1e9:.0f} ns, then AC", flush=True)
         (folder / "trim_tran.sp").write_text(transient_deck(plan, vdd, header, cells))
-        spice.run(folder / "trim_tran.sp", folder)
-        data = spice.read_wrdata(folder / "trim_tran.txt", ["time", "v(done)", "i(vsup)"])
+        text = spice.run(folder / "trim_tran.sp", folder)
+        data = spice.read_wrdata(folder / "trim_tran.txt",
+                                 ["time", "v(done)", "i(vsup)", "v(xdut.vdo)", "v(xdut.vdr)", "v(xdut.strobe)"])
         data = {name: np.real(values) for name, values in data.items()}
         trims = measure_trim(data, plan, vdd)
         for number, trim in enumerate(trims[:-1], start=1):
@@ -246,16 +304,27 @@ def main():
             print(f"code after en low and high again: {code:05b} (before: {final['code']:05b})")
             print(f"code_unchanged = {int(code == final['code'])}")
 
-        # Small-signal gain at the reached code
-        print(f"AC at code {code:05b}", flush=True)
-        (folder / "trim_ac.sp").write_text(ac_deck(code, vdd, header, cells))
-        spice.run(folder / "trim_ac.sp", folder)
+        # Check that the AC ran at the reached code, in the high range
+        ac_code, ac_range = forced_code(text, vdd)
+        if ac_code != code or not ac_range:
+            raise spice.SpiceOutputError(f"AC ran at code {ac_code:05b}, range {ac_range}, "
+                                         f"not at the reached code {code:05b} in the high range")
         high = s21_db(folder / "trim_ac_high.txt")
         low = s21_db(folder / "trim_ac_low.txt")
+
+        # Read the detectors before each strobe of the last trim
+        launched = crossings(data["time"], data["v(trim_start)"], vdd / 2)[-1]
+        levels = strobe_levels(data, launched, final["done_at"], vdd)
     except (spice.SpiceOutputError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    for bit, (output, reference) in zip(range(4, -1, -1), levels):
+        print(f"strobe bit {bit}: vdo {output * 1e3:.2f} mV, vdr {reference * 1e3:.2f} mV, "
+              f"difference {(output - reference) * 1e3:+.2f} mV")
+    print(f"vdo_move_mv = {(levels[-1][0] - levels[0][0]) * 1e3:.4f}")
+    print(f"vdr_move_mv = {(levels[-1][1] - levels[0][1]) * 1e3:.4f}")
+    print(f"drift_mv = {abs(levels[-1][1] - levels[0][1]) * 1e3:.4f}")
     print(f"code = {code}")
     print(f"s21_high_db = {high:.4f}")
     print(f"s21_low_db = {low:.4f}")
