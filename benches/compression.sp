@@ -23,14 +23,10 @@ xdut vdd 0 rfin rfout bit0 bit1 bit2 bit3 bit4 bitrng amp_fixture
 .control
 set wr_singlescale
 set wr_vecnames
-* stage-1 input and cascode, and the slice input, output and dump cascodes of the 30-slice group
+* stage-1 input and cascode, and the slice input, output and dump cascodes of the base group,
+* found by their nets in the simulated netlist
 save v(s1) v(rfout) v(vdd)
-save @m.xdut.xrf.xamp.xcore.xstage1.xinput.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage1.xinput.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xrf.xamp.xcore.xstage1.xcascode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage1.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xrf.xamp.xcore.xstage2.xcs5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage2.xcs5.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xrf.xamp.xcore.xstage2.xoc5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage2.xoc5.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xrf.xamp.xcore.xstage2.xdc5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xamp.xcore.xstage2.xdc5.msky130_fd_pr__nfet_01v8[vdsat]
-set devices = ( m.xdut.xrf.xamp.xcore.xstage1.xinput.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage1.xcascode.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage2.xcs5.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage2.xoc5.msky130_fd_pr__nfet_01v8 m.xdut.xrf.xamp.xcore.xstage2.xdc5.msky130_fd_pr__nfet_01v8 )
+* headroom devices
 set least = 10
 op
 let high = v(vdd)
