@@ -4,7 +4,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 
-.PHONY: all rtl test test-sar trim-cases plots signoff clean
+.PHONY: all rtl test test-sar trim-cases plots noise-breakdown dac-mismatch signoff clean
 
 all: rtl
 
@@ -30,6 +30,12 @@ trim-cases: all
 
 plots: all
 	python3 tools/plot_dac.py
+
+noise-breakdown: all
+	python3 tools/noise_breakdown.py
+
+dac-mismatch: all
+	python3 tools/dac_mismatch.py
 
 signoff: all
 	signoff run signoff/nemtrim.toml

@@ -20,10 +20,10 @@ xpm pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64
 xpmc pbias pref pm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xpup pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* slice replica, 126 uA into one unit common source
-xpr pr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=18 ad=20.88 as=23.2 pd=149.22 ps=165.8
-xprc vg2 pref pr vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=18 ad=20.88 as=23.2 pd=149.22 ps=165.8
-xreps vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* slice replica, 140 uA into one unit common source
+xpr pr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+xprc vg2 pref pr vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+xreps vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xcvg2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32      $ 2 pF
 xvgoff vg2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -56,13 +56,13 @@ xog1 vdd vss ogs1 og1 bias_line fingers=2
 xog2 vdd vss ogs2 og2 bias_line fingers=4
 xog3 vdd vss ogs3 og3 bias_line fingers=8
 xog4 vdd vss ogs4 og4 bias_line fingers=16
-xog5 vdd vss enb og5 bias_line fingers=30
+xog5 vdd vss enb og5 bias_line fingers=32
 xdg0 vdd vss dgs0 dg0 bias_line fingers=3
 xdg1 vdd vss dgs1 dg1 bias_line fingers=6
 xdg2 vdd vss dgs2 dg2 bias_line fingers=12
 xdg3 vdd vss dgs3 dg3 bias_line fingers=24
 xdg4 vdd vss dgs4 dg4 bias_line fingers=48
-xdg5 vdd vss dgs5 dg5 bias_line fingers=90
+xdg5 vdd vss dgs5 dg5 bias_line fingers=96
 
 .ends bias
 

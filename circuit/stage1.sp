@@ -1,5 +1,5 @@
 * Stage 1 cascode LNA
-.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=16.6
+.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=22.5
 
 * Block DC at the input
 * 5 pF, so its reactance (13 ohm) costs only 0.85 nH more gate coil.
@@ -11,9 +11,10 @@ xblock g1 gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbias vb1 gate vss sky130_fd_pr__res_high_po w=0.35 l=4.05
 
 * Add gate-source MIM
-* 0.65 pF with the device's 0.16 pF gives 0.82 pF, so omega_T,eff/omega_0 is near 3.3
-* and Gm1 reaches 0.06 S with the pad and ESD loading the input.
-xcgs gate s1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* 0.44 pF with the device's 0.16 pF gives 0.6 pF, so omega_T,eff/omega_0 is near 4.7.
+* The higher Gm1 cuts the input device's share of the noise at ss_hot_rhigh, and the gate
+* coil grows to 7.4 nH to resonate the smaller capacitance.
+xcgs gate s1 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 
 * Amplify with 112 reference fingers of gm_bias
 * 2 um fingers at L = 0.15 um, 3.5 mA at gm/Id near 12 (gm near 42 mS at tt).
@@ -27,13 +28,15 @@ xcascode d1 vdd mid vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=112
 + ad=32.48 as=33.06 pd=256.5 ps=261.1
 
 * Tune the tank
-* 0.36 pF at side 13.2 um resonates Ld1 = 2.45 nH at 2.44 GHz with 1.2 pF of stage-2 input.
-* Set tank_side for another load: C = 2 fF/um2 * (side + 0.15)^2.
+* 1.03 pF at side 22.5 um resonates Ld1 = 2.45 nH at 2.44 GHz with about 0.7 pF of stage-2
+* input and wiring. Set tank_side for another load: C = 2 fF/um2 * (side + 0.15)^2.
 xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 
 * Load the tank
-* 95 ohm in parallel with the Ld1 loss (376 ohm at Q 10) gives Z1 near 75 ohm and Q near 2.
-xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=0.75
+* 118 ohm in parallel with the Ld1 loss (376 ohm at Q 10) gives Z1 near 90 ohm and Q near 2.4.
+* A lighter load would lower the noise further but raises the stage-2 gate swing, and the
+* low-range compression at ff_cold sets the limit.
+xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=1.25
 
 * Add wire estimates
 cwire_g1 g1 vss 20f
