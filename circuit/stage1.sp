@@ -1,5 +1,5 @@
 * Stage 1 cascode LNA
-.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=22.5
+.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=23
 
 * Block DC at the input
 * 5 pF, so its reactance (13 ohm) costs only 0.85 nH more gate coil.
@@ -13,7 +13,7 @@ xbias vb1 gate vss sky130_fd_pr__res_high_po w=0.35 l=4.05
 * Add gate-source MIM
 * 0.44 pF with the device's 0.16 pF gives 0.6 pF, so omega_T,eff/omega_0 is near 4.7.
 * The higher Gm1 cuts the input device's share of the noise at ss_hot_rhigh, and the gate
-* coil grows to 7.4 nH to resonate the smaller capacitance.
+* coil grows to 7.1 nH to resonate the smaller capacitance.
 xcgs gate s1 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 
 * Amplify with 112 reference fingers of gm_bias
@@ -28,7 +28,7 @@ xcascode d1 vdd mid vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=112
 + ad=32.48 as=33.06 pd=256.5 ps=261.1
 
 * Tune the tank
-* 1.03 pF at side 22.5 um resonates Ld1 = 2.45 nH at 2.44 GHz with about 0.7 pF of stage-2
+* 1.07 pF at side 23 um resonates Ld1 = 2.45 nH near 2.44 GHz with about 0.7 pF of stage-2
 * input and wiring. Set tank_side for another load: C = 2 fF/um2 * (side + 0.15)^2.
 xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 
