@@ -29,7 +29,8 @@ BLOCKS = {
     "xdut.xrf.xdet.": "detector pair",
 }
 
-# Replace the deck's own sweep with one point and the per-device summary
+# Replace the deck's own sweep with one point at 2.44 GHz. The trailing 1 of the noise
+# command makes ngspice keep each device's contribution as an onoise_* vector.
 CONTROL = """.control
 set filetype=ascii
 op
