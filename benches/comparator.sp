@@ -8,31 +8,38 @@ vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 200n)
 rclk clk_src clk_in 50
 xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 
-* inputs at the detectors' output common mode. The differential part is first a
-* ramp from -4 mV to +4 mV over 82 strobes (0.1 mV a strobe); the second run
-* alters it to +0.5 mV and then -0.5 mV about the offset that the first one found.
-vcm cm 0 0.33
+* gate drive of the two followers. The differential part is first a ramp from -4 mV to
+* +4 mV over 82 strobes (0.1 mV a strobe); the second run alters it to +0.5 mV and then
+* -0.5 mV about the offset that the first one found.
+vcm cm 0 0.92
 vrp p_src cm pulse(-2m 2m 0 16.4u 1n 1 2)
 vrn n_src cm pulse(2m -2m 0 16.4u 1n 1 2)
 
-* detector output impedance: follower and hold cap, then the ripple filter
-r1p p_src hold_p 13k
-c1p hold_p 0 1p
-r2p hold_p inp 2k
-c2p inp 0 0.2p
-r1n n_src hold_n 13k
-c1n hold_n 0 1p
-r2n hold_n inn 2k
-c2n inn 0 0.2p
+* detector output network as drawn in detector_pair: gate feed and coupling cap, follower,
+* sink and hold cap, so that the kickback meets the same devices and their mismatch
+ibias vdd nb 24u
+xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=48 l=8 nf=12 ad=6.96 as=8.12 pd=27.48 ps=32.06
+xrgp p_src gp 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
+xrgn n_src gn 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
+xccp gp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xccn gn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xmfp vdd gp inp 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=49.74 ps=66.32
+xmfn vdd gn inn 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=49.74 ps=66.32
+xmsp inp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmsn inn nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xmcb icmp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
-xcmp vdd 0 strobe inp inn out strongarm
+xcmp vdd 0 strobe inp inn out icmp strongarm
 
 .control
-save v(out) v(strobe) v(xcmp.dx) v(xcmp.dy) v(vdd)
+save v(out) v(strobe) v(xcmp.dx) v(xcmp.dy) v(vdd) v(inp) v(inn)
 
 * find the flip of the ramp
 tran 1n 16.4u 0 0.1n
 let half = 0.5*v(vdd)[0]
+let diff = v(inp) - v(inn)
 * the first strobe, at 20 ns, meets the latch still settling from the operating point,
 * so the ramp is read from the second strobe on
 meas tran start_level find v(out) at=300n
@@ -41,15 +48,24 @@ if (flip_time eq 0) or (start_level gt half)
   echo "comparator: no clean flip in the ramp"
   quit 1
 end
-* the strobe that flipped the output, and the ramp's differential input there
+
+* the strobe that flipped the output, and the comparator's own input there
 let strobe_count = floor((flip_time - 20.5n)/200n)
 let strobe_time = 20.5n + strobe_count*200n
-let offset = -4 + 8*strobe_time/16.4u
+meas tran flip_input find diff at=$&strobe_time
+let offset = flip_input*1000
 echo "offset_mv = $&offset"
 
-* decide 0.5 mV either side of the offset: +0.5 mV until 1 us, then -0.5 mV
-let p_hi = (offset + 0.5)*0.5m
-let p_lo = (offset - 0.5)*0.5m
+* decide 0.5 mV either side of the offset: +0.5 mV until 1 us, then -0.5 mV. The
+* followers pass about 0.8 of the gate drive, so the gate steps are rescaled by the
+* follower gain read from the ramp.
+meas tran diff_start find diff at=300n
+meas tran diff_end find diff at=16.3u
+let gain = (diff_end - diff_start)/(8m*(16.3u - 300n)/16.4u)
+let gate_offset = (-4m + 8m*strobe_time/16.4u)
+let gate_step = 0.5m/gain
+let p_hi = (gate_offset + gate_step)*0.5
+let p_lo = (gate_offset - gate_step)*0.5
 let n_hi = -p_hi
 let n_lo = -p_lo
 alter @vrp[pulse] = [ $&p_hi $&p_lo 1u 1n 1n 1 2 ]

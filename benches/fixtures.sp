@@ -19,9 +19,9 @@ rref vdd iref 10meg
 * trim reference port, terminated on the board
 rterm refin vss 50
 
-xrf vdd vss rfin rfout refin iref en rng c0 c1 c2 c3 c4 vdo vdr nemtrim_rf
+xrf vdd vss rfin rfout refin iref en rng c0 c1 c2 c3 c4 vdo vdr icmp nemtrim_rf
 
 * comparator loads the detectors, strobe held low
-xcmp vdd vss vss vdo vdr cmp strongarm
+xcmp vdd vss vss vdo vdr cmp icmp strongarm
 
 .ends amp_fixture

@@ -22,8 +22,8 @@ rload rfout 0 50
 rterm refin 0 50
 
 xamp vdd 0 rfin rfout iref en rng c0 c1 c2 c3 c4 idet nemtrim_amp
-xdet vdd 0 idet rfout refin vdo vdr detector_pair
-xcmp vdd 0 0 vdo vdr cmp strongarm
+xdet vdd 0 idet rfout refin vdo vdr icmp detector_pair
+xcmp vdd 0 0 vdo vdr cmp icmp strongarm
 
 .control
 save i(vsup) v(xamp.xcore.vb1) v(xamp.xcore.vg2) v(vdo)

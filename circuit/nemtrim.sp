@@ -20,15 +20,15 @@ xcore vdd vss iref en rng c0 c1 c2 c3 c4 g1 s1 d1 d2 rfout idet lna_core
 
 .ends nemtrim_amp
 
-.subckt nemtrim_rf vdd vss rfin rfout refin iref en rng c0 c1 c2 c3 c4 vdo vdr
+.subckt nemtrim_rf vdd vss rfin rfout refin iref en rng c0 c1 c2 c3 c4 vdo vdr icmp
 xamp vdd vss rfin rfout iref en rng c0 c1 c2 c3 c4 idet nemtrim_amp
-xdet vdd vss idet rfout refin vdo vdr detector_pair
+xdet vdd vss idet rfout refin vdo vdr icmp detector_pair
 .ends nemtrim_rf
 
 .subckt nemtrim vdd vss rfin rfout refin iref clk rst_n en range trim_start
 + code0 code1 code2 code3 code4 done
-xrf vdd vss rfin rfout refin iref en rng dac0 dac1 dac2 dac3 dac4 vdo vdr nemtrim_rf
-xcmp vdd vss strobe vdo vdr cmp strongarm
+xrf vdd vss rfin rfout refin iref en rng dac0 dac1 dac2 dac3 dac4 vdo vdr icmp nemtrim_rf
+xcmp vdd vss strobe vdo vdr cmp icmp strongarm
 xctl vdd vss clk rst_n en range trim_start cmp code0 code1 code2 code3 code4 done
 + dac0 dac1 dac2 dac3 dac4 rng strobe controller
 .ends nemtrim

@@ -1,18 +1,31 @@
 * strongarm comparator
-.subckt strongarm vdd vss clk inp inn out
+.subckt strongarm vdd vss clk inp inn out bias
 
 * clock inverter
 xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* preamplifier bias, 1:3 mirror of the 4 uA that the detector pair sinks
+xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16
+
+* preamplifier pair
+* The tail current never switches, so the detectors see a constant gate load and no kickback.
+* PMOS inputs because the detectors rest near 0.33 V; WL 240 um2 gives about 0.55 mV of pair offset.
+xmpa an inp ptail vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9
+xmpb ap inn ptail vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9
+
+* preamplifier loads, 80 kohm for a gain near 12 and an output near 0.45 V
+xrla an vss vss sky130_fd_pr__res_high_po w=0.7 l=171.2
+xrlb ap vss vss sky130_fd_pr__res_high_po w=0.7 l=171.2
+
 * tail
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58
 
-* input pair
-* PMOS inputs because the detectors rest near 0.3 V. WL 96 um2 from the kit's 5.86 mV um
-* pfet coefficient gives 0.85 mV of pair offset; the latch adds the rest.
-xm1 x inp tail vdd sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
-xm2 y inn tail vdd sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+* latch input pair, crossed because the preamplifier inverts
+* Small, because the preamplifier gain divides its offset and its gate charge is the kickback.
+xm1 x ap tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xm2 y an tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 
 * regenerative latch, lengthened to keep its offset small behind the input gain
 xm3 dx dy x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
