@@ -17,18 +17,18 @@ vrn n_src cm pulse(2m -2m 0 16.4u 1n 1 2)
 
 * detector output network as drawn in detector_pair: gate feed and coupling cap, follower,
 * sink and hold cap, so that the kickback meets the same devices and their mismatch
-ibias vdd nb 24u
-xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=48 l=8 nf=12 ad=6.96 as=8.12 pd=27.48 ps=32.06
+ibias vdd nb 32u
+xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22
 xrgp p_src gp 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
 xrgn n_src gn 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
-xccp gp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xccn gn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xmfp vdd gp inp 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=49.74 ps=66.32
-xmfn vdd gn inn 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=49.74 ps=66.32
+xccp gp 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xccn gn 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xmfp vdd gp inp 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
+xmfn vdd gn inn 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
 xmsp inp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 xmsn inn nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 xmcb icmp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 xcmp vdd 0 strobe inp inn out icmp strongarm

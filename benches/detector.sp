@@ -27,8 +27,9 @@ btb tb 0 v = 0.112 * sin(2 * pi * 2.44e9 * time)
 rsb tb inb 50
 rtb inb 0 50
 
-* strobes of a trim that starts 1 us after en (bit 4 at 1.16 us, bit 0 at 1.96 us)
-vclk clk_src 0 pulse(0 {vdd} 1160n 1n 1n 24n 200n)
+* the five strobes of a trim that starts 1 us after en (bit 4 at 1.16 us, bit 0 at 1.96 us)
+* The step test that follows runs without strobes, so that no kickback falls in its windows.
+vclk clk_src 0 pwl(0 0 1160n 0 1161n {vdd} 1185n {vdd} 1186n 0 1360n 0 1361n {vdd} 1385n {vdd} 1386n 0 1560n 0 1561n {vdd} 1585n {vdd} 1586n 0 1760n 0 1761n {vdd} 1785n {vdd} 1786n 0 1960n 0 1961n {vdd} 1985n {vdd} 1986n 0)
 rclk clk_src clk_in 50
 xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 

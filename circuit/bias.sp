@@ -27,9 +27,9 @@ xreps vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd
 xcvg2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32      $ 2 pF
 xvgoff vg2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* detector bias, 24 uA, so that the detector gate bias settles within 1 us of en
-xpi pi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=13.08 ps=26.16
-xpic idet pref pi vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=13.08 ps=26.16
+* detector bias, 32 uA, so that the detector gate bias settles within 1 us of en
+xpi pi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=2 ad=4.785 as=9.57 pd=17.08 ps=34.16
+xpic idet pref pi vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=2 ad=4.785 as=9.57 pd=17.08 ps=34.16
 
 * enable and range inverters
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

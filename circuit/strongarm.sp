@@ -6,18 +6,26 @@ xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier bias, 1:3 mirror of the 4 uA that the detector pair sinks
-xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* Wide, so that the bias node stays above the sink's saturation at ss_cold.
+xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
 
 * preamplifier pair
 * The tail current never switches, so the detectors see a constant gate load and no kickback.
-* PMOS inputs because the detectors rest near 0.33 V; WL 240 um2 gives about 0.55 mV of pair offset.
-xmpa an inp ptail vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9
-xmpb ap inn ptail vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9
+* PMOS inputs because the detectors rest near 0.37 V; WL 480 um2 gives about 0.38 mV of pair
+* offset. The wells are tied to ptail to remove the body effect, which the tail needs for
+* headroom at ss_cold. The lvt PMOS would fit better but matches twice as badly.
+xmpa an inp ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+xmpb ap inn ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 
-* preamplifier loads, 80 kohm for a gain near 12 and an output near 0.45 V
-xrla an vss vss sky130_fd_pr__res_high_po w=0.7 l=171.2
-xrlb ap vss vss sky130_fd_pr__res_high_po w=0.7 l=171.2
+* preamplifier loads, 50 kohm for a gain near 6
+* The output rests near 0.3 V because a higher gate level starves the latch pair at ss_cold.
+xrla an vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+xrlb ap vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+* The latch pair kicks these nodes at each strobe, and the kick reaches the detectors through
+* the pair's gate-drain capacitance. 0.4 pF each cuts it to about 1 mV at the hold caps.
+xcla an vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xclb ap vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * tail
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58
