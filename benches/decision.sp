@@ -3,6 +3,8 @@ decision path threshold and slope
 .include ../circuit/bias.sp
 
 * supply and detector bias from the real bias block
+* The run starts from the operating point, so the bias is settled. The detector bench shows the
+* same settling within 1 us of en.
 vdd vdd 0 {vdd}
 iiref vdd iref 20u
 rref vdd iref 10meg
