@@ -1,18 +1,39 @@
 * strongarm comparator
-.subckt strongarm vdd vss clk inp inn out
+.subckt strongarm vdd vss clk inp inn out bias
 
 * clock inverter
 xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* preamplifier bias, 1:3 mirror of the 4 uA that the detector pair sinks
+* Wide, so that the bias node stays above the sink's saturation at ss_cold.
+xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
+
+* preamplifier pair
+* The tail current never switches, so the detectors see a constant gate load and no kickback.
+* PMOS inputs because the detectors rest near 0.37 V; WL 480 um2 gives about 0.38 mV of pair
+* offset. The wells are tied to ptail to remove the body effect, which the tail needs for
+* headroom at ss_cold. The lvt PMOS would fit better but matches twice as badly.
+xmpa an inp ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+xmpb ap inn ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+
+* preamplifier loads, 50 kohm for a gain near 6
+* The output rests near 0.3 V because a higher gate level starves the latch pair at ss_cold.
+xrla an vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+xrlb ap vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+* The latch pair kicks these nodes at each strobe, and the kick reaches the detectors through
+* the pair's gate-drain capacitance. 0.4 pF each cuts it to about 1 mV at the hold caps.
+xcla an vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xclb ap vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+
 * tail
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58
 
-* input pair
-* PMOS inputs because the detectors rest near 0.3 V. WL 96 um2 from the kit's 5.86 mV um
-* pfet coefficient gives 0.85 mV of pair offset; the latch adds the rest.
-xm1 x inp tail vdd sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
-xm2 y inn tail vdd sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+* latch input pair, crossed because the preamplifier inverts
+* Small, because the preamplifier gain divides its offset and its gate charge is the kickback.
+xm1 x ap tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xm2 y an tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 
 * regenerative latch, lengthened to keep its offset small behind the input gain
 xm3 dx dy x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
