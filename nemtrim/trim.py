@@ -17,7 +17,7 @@ from nemtrim import spice
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 2.44e9
 PERIOD = 50e-9
-T_READY = 2000e-9
+T_READY = 1000e-9
 EN_RISE = 60e-9
 RFIN_PEAK = 20e-3
 REFIN_PEAK = 112e-3
