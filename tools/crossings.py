@@ -61,7 +61,7 @@ def main():
     corners = ",".join(name for name, *_ in CROSSINGS)
     out = FOLDER / "run"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corners,
-               "--samples", "0", "-j", "8", "--schematic", "--out", str(out.relative_to(ROOT))]
+               "--samples", "0", "-j", "4", "--schematic", "--out", str(out.relative_to(ROOT))]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
