@@ -51,18 +51,57 @@ xdsel4 vdd vss c4 en rngb dgs4 bias_nand3
 xdsel5 vdd vss en rngb dgs5 bias_nand2
 
 * cascode line drivers
-xog0 vdd vss ogs0 og0 bias_line fingers=1
-xog1 vdd vss ogs1 og1 bias_line fingers=2
-xog2 vdd vss ogs2 og2 bias_line fingers=4
-xog3 vdd vss ogs3 og3 bias_line fingers=8
-xog4 vdd vss ogs4 og4 bias_line fingers=16
-xog5 vdd vss enb og5 bias_line fingers=30
-xdg0 vdd vss dgs0 dg0 bias_line fingers=3
-xdg1 vdd vss dgs1 dg1 bias_line fingers=6
-xdg2 vdd vss dgs2 dg2 bias_line fingers=12
-xdg3 vdd vss dgs3 dg3 bias_line fingers=24
-xdg4 vdd vss dgs4 dg4 bias_line fingers=48
-xdg5 vdd vss dgs5 dg5 bias_line fingers=90
+* One 4 um pull-up and one 1 um pull-down finger for each cascode finger that the line drives.
+* The pull-up is the line's only RF ground, so it is sized to 0.1 of the gate reactance.
+* Sizes are written out on every device because netgen ignores a parameter passed to a subcircuit.
+xog0_up og0 ogs0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xog0_down og0 ogs0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xog1_up og1 ogs1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xog1_down og1 ogs1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xog2_up og2 ogs2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+xog2_down og2 ogs2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
++ ad=0.58 as=0.87 pd=5.16 ps=7.74
+xog3_up og3 ogs3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
++ ad=4.64 as=5.8 pd=34.32 ps=42.9
+xog3_down og3 ogs3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8
++ ad=1.16 as=1.45 pd=10.32 ps=12.9
+xog4_up og4 ogs4 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16
++ ad=9.28 as=10.44 pd=68.64 ps=77.22
+xog4_down og4 ogs4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16
++ ad=2.32 as=2.61 pd=20.64 ps=23.22
+xog5_up og5 enb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30
++ ad=17.4 as=18.56 pd=128.7 ps=137.28
+xog5_down og5 enb vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=30
++ ad=4.35 as=4.64 pd=38.7 ps=41.28
+xdg0_up dg0 dgs0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xdg0_down dg0 dgs0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdg1_up dg1 dgs1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6
++ ad=3.48 as=4.64 pd=25.74 ps=34.32
+xdg1_down dg1 dgs1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=6
++ ad=0.87 as=1.16 pd=7.74 ps=10.32
+xdg2_up dg2 dgs2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12
++ ad=6.96 as=8.12 pd=51.48 ps=60.06
+xdg2_down dg2 dgs2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=12
++ ad=1.74 as=2.03 pd=15.48 ps=18.06
+xdg3_up dg3 dgs3 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24
++ ad=13.92 as=15.08 pd=102.96 ps=111.54
+xdg3_down dg3 dgs3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24
++ ad=3.48 as=3.77 pd=30.96 ps=33.54
+xdg4_up dg4 dgs4 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48
++ ad=27.84 as=29 pd=205.92 ps=214.5
+xdg4_down dg4 dgs4 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=48
++ ad=6.96 as=7.25 pd=61.92 ps=64.5
+xdg5_up dg5 dgs5 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=90
++ ad=52.2 as=53.36 pd=386.1 ps=394.68
+xdg5_down dg5 dgs5 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=90
++ ad=13.05 as=13.34 pd=116.1 ps=118.68
 
 .ends bias
 
@@ -84,13 +123,3 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends bias_nand3
 
-* cascode line driver, one 4 um pull-up and one 1 um pull-down finger for each cascode finger
-* The pull-up is the line's only RF ground, so it is sized to 0.1 of the gate reactance.
-.subckt bias_line vdd vss sel line fingers=1
-xup line sel vdd vdd sky130_fd_pr__pfet_01v8 w={4*fingers} l=0.15 nf={fingers}
-+ ad={1.16*floor((fingers+1)/2)} as={1.16*(floor(fingers/2)+1)}
-+ pd={8.58*floor((fingers+1)/2)} ps={8.58*(floor(fingers/2)+1)}
-xdown line sel vss vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.15 nf={fingers}
-+ ad={0.29*floor((fingers+1)/2)} as={0.29*(floor(fingers/2)+1)}
-+ pd={2.58*floor((fingers+1)/2)} ps={2.58*(floor(fingers/2)+1)}
-.ends bias_line

@@ -35,11 +35,4 @@ xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 * 95 ohm in parallel with the Ld1 loss (376 ohm at Q 10) gives Z1 near 75 ohm and Q near 2.
 xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=0.75
 
-* Add wire estimates
-cwire_g1 g1 vss 20f
-cwire_gate gate vss 10f
-cwire_s1 s1 vss 20f
-cwire_mid mid vss 10f
-cwire_d1 d1 vss 30f
-
 .ends stage1

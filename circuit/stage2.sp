@@ -6,8 +6,6 @@
 * The bottom plate sits on d1, so its parasitic joins the stage-1 tank and is tuned out.
 xcin g2 d1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90        $ 16 pF against 1.05 pF of gates, 0.5 dB of divider loss
 xrfeed vg2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 10 kohm, 0.75 % load on the 75 ohm tank
-cwire_d1 d1 vss 30f                                     $ wire estimate, tank to coupling cap
-cwire_g2 g2 vss 60f                                     $ wire estimate, gate bus over 61 slices
 
 * common sources: one 8 um finger a slice, 0.126 mA at gm/Id near 10.5
 xcs0 x0 g2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,14 +33,6 @@ xdc3 vdd dg3 x3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 
 xdc4 vdd dg4 x4 vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 xdc5 vdd dg5 x5 vss sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.68
 
-* cascode nodes, wire estimates of 1 fF a slice
-cwire_x0 x0 vss 1f
-cwire_x1 x1 vss 2f
-cwire_x2 x2 vss 4f
-cwire_x3 x3 vss 8f
-cwire_x4 x4 vss 16f
-cwire_x5 x5 vss 30f
-
 * output termination, four 200 ohm strips in parallel
 xrterm0 d2 vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrterm1 d2 vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.24
@@ -52,7 +42,5 @@ xrterm3 d2 vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 * output coupling
 * The bottom plate sits on d2, so its parasitic is tuned out by Ld2.
 xcout out d2 sky130_fd_pr__cap_mim_m3_1 w=63 l=63       $ 7.9 pF, 8 ohm in series with the 50 ohm mixer
-cwire_d2 d2 vss 60f                                     $ wire estimate, drain bus over 61 slices
-cwire_out out vss 20f                                   $ wire estimate, coupling cap to core pin
 
 .ends stage2
