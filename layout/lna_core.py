@@ -229,7 +229,7 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail):
             y = bottom + row * 0.34
             rect(cell, LICON, x - 0.085, y, x + 0.085, y + 0.17)
         rect(cell, LI, x - 0.085, bottom - 0.08, x + 0.085, bottom + stack + 0.08)
-        vias = count(stack + 0.16, 0.17, 0.36)
+        vias = count(stack, 0.17, 0.36)
         via_stack = 0.17 + (vias - 1) * 0.36
         via_bottom = middle_y - via_stack / 2
         for row in range(vias):
@@ -344,8 +344,8 @@ def ring(cell, left, bottom, right, top, kind, net):
         rect(cell, MET1, x1, y1, x2, y2)
         horizontal = (x2 - x1) > (y2 - y1)
         extent = (x2 - x1) if horizontal else (y2 - y1)
-        for step in range(int((extent - 0.6) / 0.5)):
-            position = 0.3 + step * 0.5
+        for step in range(int((extent - 1.4) / 0.5)):
+            position = 0.7 + step * 0.5
             x = x1 + position if horizontal else (x1 + x2) / 2 - 0.085
             y = (y1 + y2) / 2 - 0.085 if horizontal else y1 + position
             rect(cell, LICON, x, y, x + 0.17, y + 0.17)
@@ -627,8 +627,8 @@ def main(path):
             riser(top, terminal, terminal.x, terminal.y + offset, tracks[terminal.net])
             xs.setdefault(terminal.net, []).append(terminal.x)
         for net, track_y in tracks.items():
-            ends = xs[net] + ([spine_x[net]] if net in spine_x else [])
             size = POWER_TRACK if net in POWER else TRACK
+            ends = xs[net] + ([spine_x[net] + (1.5 if net in POWER else 0.0)] if net in spine_x else [])
             rect(top, MET2, min(ends) - 0.3, track_y - size / 2, max(ends) + 0.3, track_y + size / 2)
             if net in spine_x:
                 spans.setdefault(net, []).append(track_y)
