@@ -3,10 +3,11 @@
 BUILD := build
 IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl test test-sar trim-cases plots signoff clean
+.PHONY: all rtl layout layout-plot test test-sar trim-cases plots signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp $(BUILD)/rtl/sar_controller_tb.vvp
 
@@ -17,6 +18,15 @@ $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_cosim.sv $(RTL)
 $(BUILD)/rtl/sar_controller_tb.vvp: tb/sar_controller_tb.sv $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -o $@ $^
+
+layout: $(BUILD)/layout/lna_core.gds
+
+$(BUILD)/layout/lna_core.gds: layout/lna_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/lna_core.py $@
+
+layout-plot: layout
+	LAYOUT=$(BUILD)/layout/lna_core.gds PLOT=doc/lna_core.png klayout -zz -r tools/plot_layout.py
 
 test: all
 	python3 -m pytest -v tests
@@ -35,4 +45,4 @@ signoff: all
 	signoff run signoff/nemtrim.toml
 
 clean:
-	rm -rf $(BUILD)/rtl
+	rm -rf $(BUILD)/rtl $(BUILD)/layout
