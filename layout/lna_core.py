@@ -101,6 +101,9 @@ PORTS = ["vdd", "vss", "iref", "en", "rng", "c0", "c1", "c2", "c3", "c4",
          "g1", "s1", "d1", "d2", "out", "idet"]
 POWER = ("vdd", "vss")
 
+# RF nets run in their own columns at the left, next to stage 1 and its MIMs
+RF_NETS = ["gate", "s1", "g1", "d1", "g2", "d2", "out"]
+
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -176,7 +179,7 @@ class Block:
         self.right, self.top = max(self.right, x2), max(self.top, y2)
 
 
-def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail):
+def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False):
     """Draw a multi-finger MOSFET with its source bar below, drain bar over and gate bar above."""
     finger_width = width / fingers
     drain, gate, source = nets
@@ -209,11 +212,13 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail):
             rect(cell, MCON, centre - 0.085, top + 0.24, centre + 0.085, top + 0.41)
             last = centre
 
-    # Pick riser positions
+    # Pick riser positions, all at the left end for the RF devices
     middle = x0 + span / 2
     source_x = min(x0, middle - RISER_PITCH)
     drain_x = max(x0 + span, middle + RISER_PITCH)
     gate_x = middle
+    if packed:
+        source_x, gate_x, drain_x = x0 - 0.4, x0 + 0.4, x0 + 1.2
     rect(cell, MET1, min(centres[0] - 0.145, gate_x - 0.25), top + 0.18,
          max(centres[-1] + 0.145, gate_x + 0.25), top + 0.47)
 
@@ -254,7 +259,7 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail):
     # Join drains on met2
     for x in strips["d"]:
         square(cell, VIA1, x, middle_y, 0.075)
-    rect(cell, MET2, strips["d"][0] - 0.2, middle_y - 0.15, drain_x + 0.2, middle_y + 0.15)
+    rect(cell, MET2, strips["d"][0] - 0.2, middle_y - 0.15, max(strips["d"][-1], drain_x) + 0.2, middle_y + 0.15)
     block.terminals.append(Terminal(drain, drain_x, middle_y, 2))
     block.terminals.append(Terminal(gate, gate_x, top + 0.325, 1))
 
@@ -280,8 +285,8 @@ def capacitor(cell, x0, y0, width, length, nets):
             square(cell, VIA3, left + column * 1.0, low + row * 1.0, 0.1)
 
     # Bring the top plate out on met4, clear of the bottom plate
-    top_x = x0 + round(width * 0.35)
-    bottom_x = x0 + round(width * 0.65)
+    top_x = x0 + 1.5
+    bottom_x = x0 + 3.0
     landing = y0 + length + 2.6
     rect(cell, MET4, top_x - 0.3, y0 + length - 0.5, top_x + 0.3, landing + 0.3)
     block.terminals.append(Terminal(top_net, top_x, landing, 4))
@@ -376,10 +381,12 @@ class Row:
     def skip(self, distance):
         self.x += distance
 
-    def mos(self, name, nets, size=None):
+    def mos(self, name, nets, size=None, packed=False):
         kind, width, length, fingers = size or MOSFETS[name]
         x0 = self.x + 0.45 + max(0.0, RISER_PITCH - (fingers * (length + SD) + SD) / 2)
-        self.add(mosfet(self.cell, x0, 0.0, kind, width, length, fingers, nets.split(), self.rail))
+        if packed:
+            x0 = self.x + 0.85
+        self.add(mosfet(self.cell, x0, 0.0, kind, width, length, fingers, nets.split(), self.rail, packed))
 
     def cap(self, name, nets):
         width, length = CAPACITORS[name]
@@ -443,8 +450,8 @@ def build_rows():
     rows.append(row)
 
     row = Row("mim_small", gap=3.0)
-    row.cap("xstage1.xblock", "g1 gate")
     row.cap("xstage1.xcgs", "gate s1")
+    row.cap("xstage1.xblock", "g1 gate")
     row.cap("xstage1.xtank", "d1 vdd")
     row.cap("xbias.xcvg2", "vg2 vss")
     rows.append(row)
@@ -452,10 +459,10 @@ def build_rows():
     row = Row("resistors", gap=2.0)
     row.res("xstage1.xbias", "vb1 gate")
     row.res("xstage1.xload", "d1 vdd")
-    row.res("xgmbias.xdegen", "source vss")
     row.res("xstage2.xrfeed", "vg2 g2")
     for index in range(4):
         row.res("xstage2.xrterm%d" % index, "d2 vdd")
+    row.res("xgmbias.xdegen", "source vss")
     row.res("xbias.xrref", "iref nref")
     row.res("xbias.xrpm", "pbias pref")
     rows.append(row)
@@ -464,10 +471,10 @@ def build_rows():
     row = Row("stage1", "nfet")
     dummy = ("nfet", 2, 0.15, 1)
     row.mos("dummy", "vss vss vss", dummy)
-    row.mos("xstage1.xinput", "mid gate s1")
+    row.mos("xstage1.xinput", "mid gate s1", packed=True)
     row.mos("xgmbias.xreference", "vb1 vb1 vss")
     row.mos("dummy", "vss vss vss", dummy)
-    row.mos("xstage1.xcascode", "d1 vdd mid")
+    row.mos("xstage1.xcascode", "d1 vdd mid", packed=True)
     row.mos("xgmbias.xwide", "pgate vb1 source")
     row.mos("xgmbias.xinvert_n", "enb_gm en vss")
     row.mos("xgmbias.xoff_gate", "vb1 enb_gm vss")
@@ -606,13 +613,18 @@ def main(path):
         following = rows[index + 1] if index + 1 < len(rows) else None
         y += 1.6 if following is not None and following.kind is None else 0.8
 
-    spine_left = max(row.right for row in rows) + 3.0
     spine_x = {}
-    x = spine_left
+    x = max(row.right for row in rows) + 3.0
     for net in spine_nets:
+        if net in RF_NETS:
+            continue
         size = 3.0 if net in POWER else 0.6
         spine_x[net] = x + size / 2
         x += size + 1.0
+    x = min(row.left for row in rows) - 3.0
+    for net in RF_NETS:
+        spine_x[net] = x - 0.3
+        x -= 1.6
 
     # Draw risers and tracks
     spans = {}
