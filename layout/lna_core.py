@@ -129,8 +129,9 @@ NPC = (95, 20)
 LVTN = (125, 44)
 BOUNDARY = (235, 4)
 
-SD = 0.33            # contacted source/drain width
-VERTICAL = 0.4       # met3 riser width
+# Drawing pitches
+SD = 0.33
+VERTICAL = 0.4
 RISER_PITCH = 0.8
 TRACK = 0.3
 POWER_TRACK = 1.2
@@ -166,8 +167,8 @@ class Terminal:
         self.net, self.x, self.y, self.level = net, x, y, level
 
 
+# Shapes of one device in a row cell, with its terminals
 class Block:
-    """Geometry drawn in a row cell, with its terminals and extent in row coordinates."""
 
     def __init__(self):
         self.terminals = []
@@ -179,8 +180,8 @@ class Block:
         self.right, self.top = max(self.right, x2), max(self.top, y2)
 
 
+# Multi-finger MOSFET: source bar below, drain bar on met2, gate bar above
 def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False):
-    """Draw a multi-finger MOSFET with its source bar below, drain bar over and gate bar above."""
     finger_width = width / fingers
     drain, gate, source = nets
     pitch = length + SD
@@ -269,8 +270,8 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False)
     return block
 
 
+# cap_mim_m3_1 with both plates brought out above it
 def capacitor(cell, x0, y0, width, length, nets):
-    """Draw a cap_mim_m3_1 with both plates brought out above it."""
     top_net, bottom_net = nets
     block = Block()
     rect(cell, CAPM, x0, y0, x0 + width, y0 + length)
@@ -284,7 +285,8 @@ def capacitor(cell, x0, y0, width, length, nets):
         for row in range(rows):
             square(cell, VIA3, left + column * 1.0, low + row * 1.0, 0.1)
 
-    # Bring the top plate out on met4, clear of the bottom plate
+    # Bring the top plate out on met4
+    # The landing is 2.4 um above the bottom plate, because Magic wants unrelated met3 1.34 um from capm.
     top_x = x0 + 1.5
     bottom_x = x0 + 3.0
     landing = y0 + length + 2.6
@@ -295,8 +297,8 @@ def capacitor(cell, x0, y0, width, length, nets):
     return block
 
 
+# res_high_po along x with its contact heads
 def resistor(cell, x0, y0, width, length, nets):
-    """Draw a res_high_po along x with its contact heads."""
     head = 2.08
     total = 2 * head + length
     centre = y0 + width / 2
@@ -335,8 +337,8 @@ def resistor(cell, x0, y0, width, length, nets):
     return block
 
 
+# Tap ring (substrate for nfets, n-well for pfets)
 def ring(cell, left, bottom, right, top, kind, net):
-    """Draw a tap ring (substrate for nfets, n-well for pfets) with its met1."""
     block = Block()
     implant = PSDM if kind == "nfet" else NSDM
     band = 0.41
@@ -363,8 +365,8 @@ def ring(cell, left, bottom, right, top, kind, net):
     return block
 
 
+# Row of devices whose risers all go up to the channel above it
 class Row:
-    """A row of devices, drawn in its own cell, whose risers all go up to the channel above it."""
 
     def __init__(self, name, kind=None, gap=DEVICE_GAP):
         self.cell = layout.create_cell(name)
@@ -412,8 +414,8 @@ class Row:
         self.terminals = [terminal for block in self.blocks for terminal in block.terminals]
 
 
+# Stage-2 common sources and slice replica in common centroid
 def slice_array(row):
-    """Place the stage-2 common sources and the slice replica in a common-centroid row."""
     groups = [("xstage2.xcs%d" % index, "x%d g2 vss" % index) for index in range(6)]
     groups.append(("xbias.xreps", "vg2 vg2 vss"))
     left, centre = [], []
@@ -430,7 +432,8 @@ def slice_array(row):
     left.sort()
     sequence = left + centre + left[::-1]
 
-    # Draw an end dummy, the array and the other end dummy
+    # Draw the array between end dummies
+    # Dummies tie every terminal to vss, so LVS drops them as shorted devices.
     kind, width, length, fingers = MOSFETS["xstage2.xcs0"]
     unit_width = width / fingers
     dummy = (kind, unit_width, length, 1)
@@ -559,11 +562,12 @@ def build_rows():
 
     for row in rows:
         row.finish()
+        print("row %s: %d blocks, %.1f um wide" % (row.cell.name, len(row.blocks), row.right - row.left))
     return rows
 
 
+# Via stack from a terminal and its met3 riser to the track
 def riser(cell, terminal, x, y, track_y):
-    """Stack vias from a terminal up to met3 and run met3 to its track."""
     if terminal.level == 1:
         square(cell, VIA1, x, y, 0.075)
         square(cell, MET2, x, y, 0.185)
