@@ -504,7 +504,7 @@ def build_rows():
     rows.append(row)
 
     # Logic and line pull-downs
-    row = Row("drivers_n", "nfet")
+    row = Row("logic_n", "nfet")
     row.mos("xbias.xenbn", "enb en vss")
     row.mos("xbias.xrngbn", "rngb rng vss")
     for index in range(5):
@@ -518,6 +518,9 @@ def build_rows():
         row.mos("nand3.xnc", "%s rngb vss" % second)
     row.mos("nand2.xna", "dgs5 en dsel5_mid")
     row.mos("nand2.xnb", "dsel5_mid rngb vss")
+    rows.append(row)
+
+    row = Row("drivers_n", "nfet")
     for line, fingers in LINE_FINGERS.items():
         select = "enb" if line == "og5" else line[0] + "gs" + line[2]
         width, length = LINE_DOWN
