@@ -163,8 +163,8 @@ def count(length, size, pitch):
 
 
 class Terminal:
-    def __init__(self, net, x, y, level):
-        self.net, self.x, self.y, self.level = net, x, y, level
+    def __init__(self, net, x, y, level, down=False):
+        self.net, self.x, self.y, self.level, self.down = net, x, y, level, down
 
 
 # Shapes of one device in a row cell, with its terminals
@@ -181,7 +181,7 @@ class Block:
 
 
 # Multi-finger MOSFET: source bar below, drain bar on met2, gate bar above
-def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False):
+def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False, avoid=None):
     finger_width = width / fingers
     drain, gate, source = nets
     pitch = length + SD
@@ -220,6 +220,12 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False)
     gate_x = middle
     if packed:
         source_x, gate_x, drain_x = x0 - 0.4, x0 + 0.4, x0 + 1.2
+
+    # Drop the source to the channel below, clear of the risers coming up into it
+    if avoid is not None:
+        source_x = x0 + SD / 2
+        while any(abs(source_x - x) < RISER_PITCH for x in avoid):
+            source_x += 0.05
     rect(cell, MET1, min(centres[0] - 0.145, gate_x - 0.25), top + 0.18,
          max(centres[-1] + 0.145, gate_x + 0.25), top + 0.47)
 
@@ -251,11 +257,12 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False)
 
     # Join sources below
     source_left = min(strips["s"][0] - 0.13, source_x - 0.25)
-    rect(cell, MET1, source_left, y0 - 0.75, strips["s"][-1] + 0.13, y0 - 0.45)
+    source_right = max(strips["s"][-1] + 0.13, source_x + 0.25)
+    rect(cell, MET1, source_left, y0 - 0.75, source_right, y0 - 0.45)
     if source == rail:
         rect(cell, MET1, source_left, y0 - 1.6, strips["s"][-1] + 0.13, y0 - 0.45)
     else:
-        block.terminals.append(Terminal(source, source_x, y0 - 0.6, 1))
+        block.terminals.append(Terminal(source, source_x, y0 - 0.6, 1, avoid is not None))
 
     # Join drains on met2
     for x in strips["d"]:
@@ -264,7 +271,7 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False)
     block.terminals.append(Terminal(drain, drain_x, middle_y, 2))
     block.terminals.append(Terminal(gate, gate_x, top + 0.325, 1))
 
-    block.grow(min(source_x, x0) - 0.45, y0 - 0.85, max(drain_x, x0 + span) + 0.45, top + 0.55)
+    block.grow(min(source_x, x0) - 0.45, y0 - 0.85, max(drain_x, source_x, x0 + span) + 0.45, top + 0.55)
     if source == rail:
         block.strap_bottom = y0 - 1.6
     return block
@@ -383,12 +390,12 @@ class Row:
     def skip(self, distance):
         self.x += distance
 
-    def mos(self, name, nets, size=None, packed=False):
+    def mos(self, name, nets, size=None, packed=False, avoid=None):
         kind, width, length, fingers = size or MOSFETS[name]
         x0 = self.x + 0.45 + max(0.0, RISER_PITCH - (fingers * (length + SD) + SD) / 2)
         if packed:
             x0 = self.x + 0.85
-        self.add(mosfet(self.cell, x0, 0.0, kind, width, length, fingers, nets.split(), self.rail, packed))
+        self.add(mosfet(self.cell, x0, 0.0, kind, width, length, fingers, nets.split(), self.rail, packed, avoid))
 
     def cap(self, name, nets):
         width, length = CAPACITORS[name]
@@ -399,6 +406,8 @@ class Row:
         self.add(resistor(self.cell, self.x + 0.2, -width / 2, width, length, nets.split()))
 
     def finish(self):
+        if hasattr(self, "terminals"):
+            return
         self.left = min(block.left for block in self.blocks)
         self.bottom = min(block.bottom for block in self.blocks)
         self.right = max(block.right for block in self.blocks)
@@ -497,10 +506,13 @@ def build_rows():
     row.mos("xbias.xvgoff", "vg2 enb vss")
     rows.append(row)
 
+    # Cascodes above the array, their sources dropped into the array's channel
+    rows[-1].finish()
+    taken = [terminal.x for terminal in rows[-1].terminals]
     row = Row("cascodes", "nfet")
-    for index in range(6):
-        row.mos("xstage2.xoc%d" % index, "d2 og%d x%d" % (index, index))
-        row.mos("xstage2.xdc%d" % index, "vdd dg%d x%d" % (index, index))
+    for index in (5, 0, 1, 2, 3, 4):
+        row.mos("xstage2.xoc%d" % index, "d2 og%d x%d" % (index, index), avoid=taken)
+        row.mos("xstage2.xdc%d" % index, "vdd dg%d x%d" % (index, index), avoid=taken)
     rows.append(row)
 
     # Logic and line pull-downs
@@ -587,11 +599,16 @@ def main(path):
     rows = build_rows()
     top = layout.create_cell("lna_core")
 
-    # Count each channel's nets
+    # Count each channel's nets, those from the row above on the top tracks
+    members = []
+    for index, row in enumerate(rows):
+        above = rows[index + 1].terminals if index + 1 < len(rows) else []
+        members.append([(terminal, index) for terminal in row.terminals if not terminal.down]
+                       + [(terminal, index + 1) for terminal in above if terminal.down])
     channels = []
-    for row in rows:
+    for terminals in members:
         nets = []
-        for terminal in row.terminals:
+        for terminal, _ in sorted(terminals, key=lambda pair: pair[0].down):
             if terminal.net not in nets:
                 nets.append(terminal.net)
         channels.append(nets)
@@ -616,7 +633,7 @@ def main(path):
             tracks[net] = y + size / 2
             y += size + TRACK_SPACE
         y += 0.6
-        placed.append((row, offset, tracks))
+        placed.append((offset, tracks))
         following = rows[index + 1] if index + 1 < len(rows) else None
         y += 1.6 if following is not None and following.kind is None else 0.8
 
@@ -635,15 +652,14 @@ def main(path):
 
     # Draw risers and tracks
     spans = {}
-    for row, offset, tracks in placed:
-        risers = sorted(row.terminals, key=lambda terminal: terminal.x)
+    for (_, tracks), terminals in zip(placed, members):
+        risers = sorted((terminal for terminal, _ in terminals), key=lambda terminal: terminal.x)
         for before, after in zip(risers, risers[1:]):
             if after.x - before.x < RISER_PITCH - 1e-6:
-                raise SystemExit("risers too close in %s at x = %.3f (%s, %s)"
-                                 % (row.cell.name, after.x, before.net, after.net))
+                raise SystemExit("risers too close at x = %.3f (%s, %s)" % (after.x, before.net, after.net))
         xs = {}
-        for terminal in row.terminals:
-            riser(top, terminal, terminal.x, terminal.y + offset, tracks[terminal.net])
+        for terminal, index in terminals:
+            riser(top, terminal, terminal.x, terminal.y + placed[index][0], tracks[terminal.net])
             xs.setdefault(terminal.net, []).append(terminal.x)
         for net, track_y in tracks.items():
             size = POWER_TRACK if net in POWER else TRACK
