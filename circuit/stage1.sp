@@ -38,11 +38,4 @@ xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 * low-range compression at ff_cold sets the limit.
 xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=1.25
 
-* Add wire estimates
-cwire_g1 g1 vss 20f
-cwire_gate gate vss 10f
-cwire_s1 s1 vss 20f
-cwire_mid mid vss 10f
-cwire_d1 d1 vss 30f
-
 .ends stage1
