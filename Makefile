@@ -5,9 +5,9 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch signoff clean
 
-all: rtl layout
+all: rtl layout extract
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp $(BUILD)/rtl/sar_controller_tb.vvp
 
@@ -24,6 +24,12 @@ layout: $(BUILD)/layout/lna_core.gds
 $(BUILD)/layout/lna_core.gds: layout/lna_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/lna_core.py $@
+
+extract: $(BUILD)/extracted/lna_core_merged.spice
+
+$(BUILD)/extracted/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds circuit/*.sp nemtrim/fingers.py
+	signoff extract signoff/lna_core.toml lna_core
+	python3 -m nemtrim.fingers $(BUILD)/extracted/lna_core.spice $@
 
 layout-plot: layout
 	LAYOUT=$(BUILD)/layout/lna_core.gds PLOT=doc/lna_core.png klayout -zz -r tools/plot_layout.py
@@ -57,4 +63,4 @@ signoff: all
 	signoff run signoff/nemtrim.toml
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/layout
+	rm -rf $(BUILD)/rtl $(BUILD)/layout $(BUILD)/extracted
