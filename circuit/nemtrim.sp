@@ -11,7 +11,7 @@ xesdn vss rfin sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=44
 xesdp rfin vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=44
 
 * off-core coils
-xlg rfin g1 coil l=7.1n q=15
+xlg rfin g1 coil l=6.2n q=15
 xls s1 vss coil l=0.7n q=10
 xld1 d1 vdd coil l=2.45n q=10
 xld2 d2 vdd coil l=9.0n q=10

@@ -1,5 +1,5 @@
 * Stage 1 cascode LNA
-.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=23
+.subckt stage1 vdd vss g1 s1 d1 vb1 tank_side=19.5
 
 * Block DC at the input
 * 5 pF, so its reactance (13 ohm) costs only 0.85 nH more gate coil.
@@ -28,8 +28,9 @@ xcascode d1 vdd mid vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=112
 + ad=32.48 as=33.06 pd=256.5 ps=261.1
 
 * Tune the tank
-* 1.07 pF at side 23 um resonates Ld1 = 2.45 nH near 2.44 GHz with about 0.7 pF of stage-2
-* input and wiring. Set tank_side for another load: C = 2 fF/um2 * (side + 0.15)^2.
+* 0.77 pF at side 19.5 um resonates Ld1 = 2.45 nH near 2.44 GHz with the stage-2 input and
+* the drawn core's wiring, most of it the bottom plate of the 16 pF coupling MIM on d1.
+* Set tank_side for another load: C = 2 fF/um2 * (side + 0.15)^2.
 xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 
 * Load the tank

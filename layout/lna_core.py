@@ -79,7 +79,7 @@ LINE_DOWN = (1, 0.15)
 CAPACITORS = {
     "xstage1.xblock": (50, 50),
     "xstage1.xcgs": (14.6, 14.6),
-    "xstage1.xtank": (23, 23),
+    "xstage1.xtank": (19.5, 19.5),
     "xstage2.xcin": (90, 90),
     "xstage2.xcout": (63, 63),
     "xbias.xcvg2": (32, 32),

@@ -45,7 +45,7 @@ def corner_rows(corner):
 
 def main():
     command = ["signoff", "sim", "signoff/nemtrim.toml", "trim", "--corner", ",".join(CORNERS),
-               "--samples", str(SAMPLES), "-j", "8", "--out", str(OUT.relative_to(ROOT))]
+               "--samples", str(SAMPLES), "-j", "6", "--out", str(OUT.relative_to(ROOT))]
     if NETLIST == "schematic":
         command.append("--schematic")
     print("running", " ".join(command), flush=True)
