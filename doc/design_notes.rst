@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while the circuit was built: what failed, its cause and its
-fix. Figures come from schematic simulations at the corner named.
+fix. Figures come from schematic simulations at the corner named, unless a note says that they
+come from the extracted core.
 
 Stage 1 and its bias
 --------------------
@@ -38,6 +39,48 @@ Tank tuned for a lighter stage-2 load
    about 1.0 pF, which moved the peak above the band. The tank capacitor (tank_side) is now
    16.6 um, which centres the stage-1 peak at 2.44 GHz again.
 
+Noise figure of 5.02 dB at ss_hot_rhigh
+   At ss, 85 C, 1.62 V with passives high the constant-gm bias gives the least Gm1, and the noise
+   bench read 5.02 dB at code 00000. A .noise breakdown (``make noise-breakdown``) put the
+   stage-1 input device first (0.89 of the noise factor's excess), then the base slices of
+   stage 2 (0.40) and the stage-1 load resistor (0.35). The gate-source MIM went from 0.65 to
+   0.44 pF, so Gm1 rises at the same current, the load resistor from 95 to 118 ohm, so stage 1
+   has more gain ahead of stage 2, and the slices became 3.5 um fingers at 140 uA. The match then
+   needs Lg = 7.1 nH and Ls = 0.7 nH. The schematic gives 3.98 dB at ss_hot_rhigh and 2.91 dB at
+   tt. The gate coil is the one contribution that grew.
+
+Lighter stage-1 load alone raised the gain 3.3 dB
+   A 2.2 um load strip gave 4.36 dB at ss_hot_rhigh, but the extra gain put the trim window
+   outside the DAC and took the low-range compression point at ff_cold to -20.4 dBm. The load
+   stopped at 118 ohm and the gate-source MIM and the slices took the rest.
+
+Detuned stage-1 tank tripled the MIM sensitivity
+   Tuning the tank below the band narrowed the corner spread but made the gain follow the MIM
+   corner three times as strongly (12.25 dB at midscale instead of 14.13 dB with resistors low and
+   capacitors high at ss_hot). The tank is centred again (tank_side 23 um).
+
+Input match with a 7.4 nH gate coil
+   S11 reached only -11 dB at the high-capacitance corners. 7.1 nH balances the corners (-12.3
+   to -20.0 dB on the schematic).
+
+Extracted core detuned and noisier
+   The first extraction of the drawn core put the amplifier's gain peak at 2.21 GHz, 1.1 dB
+   below the schematic at 2.44 GHz, so the trim ran out of code at ss_hot and ss_hot_rhigh and
+   the power row at tt read 20.34 mW at code 20. The noise figure at ss_hot_rhigh was 4.63 dB
+   against 3.98 dB on the schematic, and S11 -9.3 dB. The stage-1 tank carries about 0.38 pF
+   more than the schematic, most of it the bottom plate of the 16 pF coupling MIM on d1, and the
+   gate node about 100 fF more (block MIM bottom plate and wiring to s1), which moved the input
+   resonance down. The tank MIM went from 23 to 19.5 um and the off-core gate coil from 7.1 to
+   6.2 nH. The extracted core then reads 15.15 dB at midscale at tt, 4.12 dB of noise figure at
+   ss_hot_rhigh and S11 of -11.8 dB or better.
+
+Stage-1 bias current varies with mismatch
+   Over seeds 1 to 10 at tt the stage-1 current ranged from 2.42 to 4.52 mA, and the midscale gain
+   over 20 seeds has a sigma of 0.51 dB (14.49 to 16.30 dB). The cause is the constant-gm cell's
+   single 2/0.15 um reference finger. Four times the cell cut the gain sigma to 0.19 dB but widened
+   the corner spread past the DAC, so it was not kept. The trim absorbs the gain, but the noise
+   figure over 10 seeds has a sigma of 0.20 dB. This is left open.
+
 Stage 2, slices and bias
 ------------------------
 
@@ -62,6 +105,15 @@ Loss in the stage-2 input divider
 Slice current follows vdd
    The replica does not track the supply, so the slice current moves by -3 % to +6 % between
    1.62 V and 1.98 V. The trim absorbs this, and it is left as it is.
+
+First DAC step at 0.285 dB by construction
+   With 30 slices always on, the first step is 20·log10(31/30) = 0.285 dB, so extraction and slice
+   mismatch could take it past 0.3 dB. The base group has 32 slices, so the first step is 0.267 dB
+   and the span 5.93 to 5.99 dB. The 20-seed run of ``make dac-mismatch`` gives 0.274 dB at worst.
+
+Narrow slices compressed early
+   4 um slices at the old current gave -19.55 dBm at ff_cold, 1.6 dB worse than their gain
+   explains, because they run near velocity saturation. The slices are 3.5 um at 140 uA.
 
 Trim loop
 ---------
@@ -110,6 +162,83 @@ Comparator slow at ss_cold
    The strobe stays high for 25 ns and the controller reads the answer at the next falling edge,
    so the decision is settled well before it is used, and the comparator is left as it is.
 
+Decision threshold far off under mismatch
+   With mismatch on, the whole-circuit trim landed at 12.98 and 12.08 dB at tt (seeds 1 and 2).
+   The comparator's 32/3 um PMOS pair switched about 0.8 pF of gate every strobe into a 2 kohm and
+   0.2 pF ripple section whose resistor and MIM are small and poorly matched, so the common-mode
+   kickback became a differential error of several millivolts at the decision. The comparator now
+   has a continuous-time preamplifier with a constant 12 uA tail (160/3 um pair, 50 kohm loads)
+   ahead of its latch, and its gates sit straight on the detectors' hold caps with no resistor
+   between. The same seeds now trim to 15.33 and 14.75 dB.
+
+Detectors still settling through the trim
+   The 2 uA detector bias charged the coupling and mirror capacitance through about 160 kohm, so
+   the outputs rose by 2 to 3 mV between the bit-4 and bit-0 strobes. The bias is 32 uA, the
+   gate feeds 5 kohm and the coupling caps 2.7 pF, so the gates settle with a 60 ns time constant.
+   The trim bench reads 0.04 mV of drift on the reference detector at tt, and the trim starts 1 us
+   after en instead of 2 us.
+
+Detector slope near 2.3 mV/dB, not 4
+   A weak-inversion follower with its body at vss shifts its output by about
+   Ut·ln I0(A/(n·Ut)), which at 50 mV of gate amplitude is 2.3 to 2.9 mV/dB at tt and less when
+   hot. The earlier bench's 3.6 mV/dB could not be reproduced. Larger followers load the coupling
+   divider and lower the slope further (1.3 mV/dB for 96/1 um), so they stay at 128/0.5 um. The
+   offset budget is therefore held in dB (decision_offset), not in millivolts.
+
+Hold cap too small for the preamplifier
+   With 0.6 pF hold caps the ripple reached 14 mV and the slope fell to 1.1 mV/dB, because the
+   preamplifier's gate capacitance goes to its common source, which follows the ripple. The hold
+   caps are 1.2 pF.
+
+Preamplifier tail without headroom
+   A standard PMOS pair needs about 1.15 V of source-gate drop, which left the tail 0.12 V at
+   ss_cold. The pair's wells are tied to its common source. The lvt PMOS was rejected because its
+   matching coefficient is nearly twice the standard device's.
+
+Latch starved at ss_cold
+   With 80 kohm preamplifier loads the latch gates sat at 0.48 V at ss_cold and +0.5 mV took
+   23.8 ns. The loads are 50 kohm (2.8 ns).
+
+Latch kickback through the preamplifier
+   A 32/1 um latch pair kicked the hold nodes by 3.5 mV each strobe through the preamplifier's
+   gate-drain capacitance. The latch pair is 16/1 um with 0.4 pF on each preamplifier output
+   (1.2 mV).
+
+Drawn core
+----------
+
+These come from the extracted core (Magic, capacitance only).
+
+Slice nodes on a long shared column
+   The first wiring took every slice group's cascode source to a long shared column, which put
+   110 to 270 fF on each slice node, so the small groups gave too little gain and the largest DAC
+   step was 0.381 dB. The cascode sources now drop into the slice array's own channel, the nodes
+   carry 11 fF (x0) to 195 fF (x5) and the step is 0.26 to 0.28 dB.
+
+RF nets on the long port column
+   With the RF nets in the column that carries the ports, the core bench read 6.12 dB of noise at
+   ss_hot_rhigh. They now run in short columns beside stage 1 and its MIMs.
+
+Contacts too close to the gate
+   mcon columns as long as the li strip put met1 0.135 um from the gate. The mcons are kept inside
+   the licon span.
+
+Contacts in the guard-ring corners
+   licon and mcon spacing errors at the tap-ring corners. The corners carry no contacts.
+
+Drain bar short on packed devices
+   The drain bar stopped short of the last drain on packed devices, which broke LVS. It now spans
+   every drain.
+
+Netgen ignores a parameter passed to a subcircuit
+   The slice line drivers were one subcircuit with a fingers parameter, which netgen read at its
+   default of 1. They are written out as 24 devices with their sizes in the schematic.
+
+Magic counts part of every MIM twice
+   Magic adds about 0.09 fF/um² of met3 to met4 capacitance in parallel with each MIM, which the
+   kit's own generator drawing also shows (28 fF on the gate-source MIM). It stays in the
+   extracted netlist as a small pessimism.
+
 Benches
 -------
 
@@ -120,3 +249,26 @@ Re-trim cases measured the wrong trim
    tone came back 900 ns after its E0, in time for the bit-0 strobe. The bench now takes every
    launch, and the tone returns 1100 ns after the first trim starts (after its done), 200 ns
    ahead of the re-trim.
+
+Trimmed gain measured on another sample
+   The trim bench took S21 at the reached code from a separate AC deck. Mismatch draws follow the
+   netlist order, so under mismatch that deck held a different amplifier. The AC now runs in the
+   transient's own deck, with the code, range and en lines forced to the levels that the trim left.
+
+Missing controller image went unnoticed
+   With build/rtl/sar_cosim.vvp missing, ngspice only warned and the bench ran for 7 minutes
+   before it reported that done never rose. The bench now stops before the transient.
+
+Longer time step broke the co-simulation
+   A 25 ps maximum step in the trim transient made ngspice step back in time, which the Icarus
+   bridge refuses ("time reversal"). The step stays at 15 ps.
+
+Extracted trim too slow
+   Magic extracts every finger as a device, about 1,200 for the core's 130, and the trim bench on
+   that netlist had not finished after 50 minutes at tt. The benches simulate the same extraction
+   with its parallel fingers merged into multi-finger devices (nemtrim/fingers.py), which keeps
+   every extracted capacitor. The trim then takes about as long as on the schematic.
+
+Headroom probes lost on the extracted core
+   The compression and trim-level benches read vds and vdsat by schematic device names, which
+   extraction renumbers. They now find the devices by the nets they join (nemtrim/headroom.py).

@@ -2,7 +2,7 @@
 
 nemtrim is the 2.4 GHz receive front end of a wireless microcontroller, designed at transistor level on SKY130. A two-stage low-noise amplifier takes the 50 ohm antenna port and drives the mixer's matched 50 ohm input, in a high and a low gain range 12 dB apart. An on-chip trim compares the output envelope with a reference tone and sets how many unit slices of the second stage conduct, so that the high-range gain lands at 15 dB within 1 dB at every corner.
 
-This is a first cut. Every block is transistors and is simulated from its schematic; the core is not drawn yet, and the model, the controller's flow and several planted faults do not exist yet. signoff/pending lists every open item.
+Every block is transistors. The core (both gain stages, the steering pair, the bias mirror and the slice drivers) is drawn by layout/lna_core.py and simulated from its extraction, and the detectors, comparator and controller bridge are simulated from their schematics. The model, the controller's flow and datasheet and some planted faults do not exist yet. signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ refin ---------------------------> detector pair <------------------------------
 
 ## Trimming
 
-1. Raise en and wait t_ready. The startup bench gives 1.67 to 1.87 us at the four corners; the trim bench waits 2 us.
+1. Raise en and wait t_ready (1 us). The detectors settle within it with both tones applied, and the trim bench starts its trim 1 us after en.
 2. Apply -30 dBm at 2.44 GHz to rfin and -15 dBm, coherent, to refin.
 3. Raise trim_start just after a rising clk edge. The next rising edge is E0.
 4. Keep both tones until done rises, 19.5 periods (975 ns) later.
