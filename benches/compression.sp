@@ -44,7 +44,7 @@ foreach codebit 0 1
 
   * least vds above vdsat on the signal peak
   foreach device $devices
-    let margin = @{$device}[vds] - @{$device}[vdsat]
+    let margin = abs(@{$device}[vds]) - @{$device}[vdsat]
     meas tran margin_least min margin from=80n to=100n
     if margin_least lt $least
       set least = "$&margin_least"

@@ -43,7 +43,7 @@ foreach codebit 0 1
 
   * least vds above vdsat on the signal peak
   foreach device $devices
-    let margin = @{$device}[vds] - @{$device}[vdsat]
+    let margin = abs(@{$device}[vds]) - @{$device}[vdsat]
     meas tran margin_least min margin from=20n to=40n
     if margin_least lt $least
       set least = "$&margin_least"

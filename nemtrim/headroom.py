@@ -72,7 +72,8 @@ def flat_mosfets(cells, cell="lna_core", path=(), nets=None):
 
 
 def role_devices(text):
-    """Up to FINGERS_A_ROLE ngspice device names for each role, drain on the named drain net.
+    """Up to FINGERS_A_ROLE ngspice device names for each role, drain on the named drain net where
+    one is so drawn.
 
     The devices are found by the nets they join, because extraction renumbers every finger.
     """
@@ -83,6 +84,9 @@ def role_devices(text):
     chosen = {}
     for role, (gate, drain, source) in ROLES.items():
         matches = [(path, model) for path, d, g, s, model in mosfets if (g, d, s) == (gate, drain, source)]
+        if not matches:
+            # A merged extraction may name the drain as the source, so the deck reads |vds|
+            matches = [(path, model) for path, d, g, s, model in mosfets if (g, s, d) == (gate, drain, source)]
         if not matches:
             raise spice.SpiceOutputError(f"no {role} device (gate {gate}, drain {drain}, source {source})")
         chosen[role] = [f"m.{CORE_PATH}.{'.'.join(path)}.m{model}" for path, model in matches[:FINGERS_A_ROLE]]
