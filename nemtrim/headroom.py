@@ -107,7 +107,7 @@ def command_deck(bench, header, cells_path):
     if MARKER not in deck:
         raise spice.SpiceOutputError(f"benches/{bench}.sp has no '{MARKER}' line")
     title, _, body = deck.partition("\n")
-    devices = device_lines(role_devices(Path(cells_path).read_text()))
+    devices = device_lines(role_devices(netlist_with_includes(cells_path)))
     body = body.replace(MARKER, devices)
     body = "\n".join(netlist_text_line(line) for line in body.splitlines())
     return f"{title}\n.include {header}\n.include {cells_path}\n{body}\n"
@@ -119,6 +119,22 @@ def netlist_text_line(line):
     if words and words[0].lower() == ".include":
         return netlist_text(ROOT / "benches" / words[1].strip('"'))
     return line
+
+
+def netlist_with_includes(path, depth=0):
+    """A netlist's text with its .include lines read in, as ngspice reads them."""
+    path = Path(path)
+    if depth > 8:
+        raise spice.SpiceOutputError(f"{path}: includes nest too deep")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = Path(words[1].strip('"'))
+            lines.append(netlist_with_includes(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def main(argv):
@@ -134,7 +150,7 @@ def main(argv):
         print(f"error: {missing} is not set; run this bench through the sign-off tool", file=sys.stderr)
         return 2
     try:
-        chosen = role_devices(Path(cells).read_text())
+        chosen = role_devices(netlist_with_includes(cells))
         for role, devices in chosen.items():
             print(f"{role}: {', '.join(devices)}")
         deck = folder / f"{bench}.sp"

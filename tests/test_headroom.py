@@ -43,3 +43,10 @@ def test_missing_core_fails():
     print("a netlist without lna_core is an error")
     with pytest.raises(spice.SpiceOutputError, match="no lna_core"):
         headroom.role_devices(".subckt other a b\n.ends\n")
+
+
+def test_included_core(tmp_path, cases):
+    print("a core read in by .include is found as well")
+    (tmp_path / "cells.spice").write_text(f'* cells\n.include "{cases / "headroom_extracted.spice"}"\n')
+    chosen = headroom.role_devices(headroom.netlist_with_includes(tmp_path / "cells.spice"))
+    assert chosen["slice input"] == [f"{CORE}.x3.msky130_fd_pr__nfet_01v8"]
