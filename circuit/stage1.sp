@@ -34,9 +34,9 @@ xcascode d1 vdd mid vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=112
 xtank d1 vdd sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 
 * Load the tank
-* 118 ohm in parallel with the Ld1 loss (376 ohm at Q 10) gives Z1 near 90 ohm and Q near 2.4.
-* A lighter load would lower the noise further but raises the stage-2 gate swing, and the
-* low-range compression at ff_cold sets the limit.
-xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=1.25
+* 127 ohm in parallel with the Ld1 loss (376 ohm at Q 10) gives Z1 near 95 ohm and Q near 2.5.
+* The value centres the corners' gain spread in the DAC span on the extracted core. A lighter
+* load raises the stage-2 gate swing, and the low-range compression at ff_cold sets the limit.
+xload d1 vdd vss sky130_fd_pr__res_high_po w=7 l=1.45
 
 .ends stage1

@@ -86,7 +86,7 @@ CAPACITORS = {
 }
 RESISTORS = {
     "xstage1.xbias": (0.35, 4.05),
-    "xstage1.xload": (7, 1.25),
+    "xstage1.xload": (7, 1.45),
     "xgmbias.xdegen": (1, 10),
     "xstage2.xrfeed": (0.35, 9.8),
     "xstage2.xrterm0": (5.73, 2.24),
