@@ -74,6 +74,15 @@ Extracted core detuned and noisier
    6.2 nH. The extracted core then reads 15.15 dB at midscale at tt, 4.12 dB of noise figure at
    ss_hot_rhigh and S11 of -11.8 dB or better.
 
+DAC ran out at ss_hot under mismatch
+   After the retune, the extracted core gave 12.59 dB at midscale at ss_hot and 17.59 dB at
+   ff_cold, a spread of 5.0 dB against a span of 5.86 dB, and it sat low in the span: code 31
+   reached only 14.95 dB at ss_hot. In the first ``make trim-mismatch`` run two ss_hot samples
+   ended at code 31 with 14.27 and 13.55 dB, because the stage-1 bias mismatch moves the
+   untrimmed gain too. The stage-1 load went from 1.25 to 1.45 um (118 to 127 ohm), which adds
+   0.45 dB at every corner: code 31 gives 15.42 dB at ss_hot and code 0 14.51 dB at ff_cold. The
+   low-range compression point at ff_cold moved to -19.36 dBm.
+
 Stage-1 bias current varies with mismatch
    Over seeds 1 to 10 at tt the stage-1 current ranged from 2.42 to 4.52 mA, and the midscale gain
    over 20 seeds has a sigma of 0.51 dB (14.49 to 16.30 dB). The cause is the constant-gm cell's

@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
 specification later found two cases in the controller's pin behaviour (findings 8 and 9). The
-table keeps each finding with its failing case, its severity, the fix and the run that covers it.
-Results name the run that produced them, and every figure comes from the schematic.
+first whole circuit was then read as netlists and traces and run with mismatch on, which gave
+findings 10 to 14. The table keeps each finding with its failing case, its severity, the fix and
+the run that covers it. Results name the run that produced them. Findings 1 to 9 were answered on
+the schematic, findings 10 to 14 on the extracted core unless the result says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +91,50 @@ Results name the run that produced them, and every figure comes from the schemat
        the launching period and a flop clocked at E0 samples it low.
      - controller testbench (a flop on done clocked at E0, at every trim)
      - Controller testbench: the flop samples done low at E0 in all 29 trims. The controller without the fix failed 26 of them (every trim that followed a completed one).
+   * - 10
+     - With mismatch on, the whole-circuit trim landed at 12.1 and 13.0 dB at tt (seeds 1 and 2)
+       and 11.4 to 14.7 dB at ss_hot. The decision threshold sat near -4.4 mV and below -4.9 mV
+       against about 1 mV of block sigma: the comparator's switched input pair kicked its
+       common-mode charge through the small, mismatched 2 kohm and 0.2 pF ripple section.
+     - serious
+     - A continuous-time preamplifier with a constant tail current ahead of the latch, its gates
+       straight on the hold caps. The gain at the reached code is taken in the trim's own netlist,
+       so on the sample that was trimmed. The decision path is measured as one block in dB.
+     - ``make trim-mismatch`` (8 seeds at tt and ss_hot, doc/trim_mismatch.rst); decision bench,
+       row decision_offset (8 seeds at each corner)
+     - TRIM_MISMATCH_RESULT
+   * - 11
+     - The detectors' DC level still rose through the trim (2 to 3 mV between the bit-4 and bit-0
+       strobes), and the in-circuit slope was 1.35 to 1.9 mV/dB against the bench's 3.6 mV/dB.
+     - serious
+     - 32 uA detector bias, 5 kohm gate feeds and 2.7 pF coupling caps, so the gates settle with a
+       60 ns time constant. The trim starts 1 us after en. The slope of this follower is 1.9 to
+       2.9 mV/dB by its physics, so the offset is held in dB.
+     - trim bench, row detector_drift (reference detector's move between the bit-4 and bit-0
+       strobes); detector bench (slope and offset after settling, from en, with both tones)
+     - DRIFT_RESULT
+   * - 12
+     - At ss, 85 C, 1.62 V with passives high the constant-gm bias gives the least Gm1, and the
+       noise figure was 5.02 dB at code 00000 on the schematic, before extraction.
+     - serious
+     - Locked corner ss_hot_rhigh. Noise broken down by device (``make noise-breakdown``); smaller
+       gate-source MIM, lighter stage-1 load, narrower stage-2 slices; tank and gate coil retuned
+       for the extracted core.
+     - noise bench at the five corners; core bench on the extracted core (signoff/lna_core.toml)
+     - NOISE_RESULT
+   * - 13
+     - The first DAC step is 20·log10(31/30) = 0.285 dB by construction, 0.287 to 0.289 dB
+       measured, against 0.3 dB, so group wiring and slice mismatch can take the rest.
+     - moderate
+     - 32 slices always on: the first step is 20·log10(33/32) = 0.267 dB.
+     - dac bench at the five corners; row dac_step_mismatch (20 seeds at tt); ``make dac-mismatch``
+       (doc/dac_mismatch.rst)
+     - DAC_RESULT
+   * - 14
+     - With the controller's co-simulation image missing, ngspice only warned, and the trim bench
+       ran 7 minutes before it reported that done never rose.
+     - moderate
+     - The trim bench checks the image before it writes its deck and stops with a message.
+     - tests/test_trim_image.py, which runs the bench without the image
+     - The bench exits 1 with "the controller image ... is missing" and writes no deck (pytest in
+       CI).

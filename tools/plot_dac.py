@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot high-range gain against trim code at the four corners into doc/dac_gain.png."""
+"""Plot high-range gain against trim code at the five corners into doc/dac_gain.png."""
 import re
 import subprocess
 import sys
@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_hot_rhigh", "ss_cold", "ff_cold")
 PLOT = ROOT / "doc" / "dac_gain.png"
 
 
@@ -36,7 +36,7 @@ def main():
     axes.axhspan(14, 16, color="0.9", zorder=0)
     axes.set_xlabel("trim code")
     axes.set_ylabel("high-range S21 at 2.44 GHz (dB)")
-    axes.set_title("Gain against code, schematic, dac bench")
+    axes.set_title("Gain against code, extracted core, dac bench")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
