@@ -5,10 +5,11 @@
 xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preamplifier bias, 1:3 mirror of the 4 uA that the detector pair sinks
+* preamplifier bias, 1:3 mirrors of the 4 uA that the detector pair sinks
 * Wide, so that the bias node stays above the sink's saturation at ss_cold.
 xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
+xmtail2 stail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
 
 * preamplifier pair
 * The tail current never switches, so the detectors see a constant gate load and no kickback.
@@ -18,22 +19,31 @@ xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 
 xmpa an inp ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 xmpb ap inn ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 
-* preamplifier loads, 50 kohm for a gain near 6
-* The output rests near 0.3 V because a higher gate level starves the latch pair at ss_cold.
+* first-stage loads, 50 kohm for a gain near 6
 xrla an vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
 xrlb ap vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
-* The latch pair kicks these nodes at each strobe, and the kick reaches the detectors through
-* the pair's gate-drain capacitance. 0.4 pF each cuts it to about 1 mV at the hold caps.
-xcla an vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xclb ap vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+
+* second preamplifier stage, same 0.3 V output level as the first
+* One stage of gain 6 left the 4 to 5 mV latch offset at about 0.8 mV on the input. Higher loads
+* would lift the latch gates and starve the latch pair at ss_cold, so a second stage adds the gain.
+* WL 72 um2 for about 1 mV of pair offset, which the first stage divides by 6.
+xmsa sp an stail stail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74
+xmsb sn ap stail stail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74
+xrsa sp vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+xrsb sn vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+
+* The latch pair kicks these nodes at each strobe. 0.4 pF each keeps the kick small, and the
+* first stage isolates it further from the hold caps.
+xcla sp vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xclb sn vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * tail
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58
 
-* latch input pair, crossed because the preamplifier inverts
+* latch input pair
 * Small, because the preamplifier gain divides its offset and its gate charge is the kickback.
-xm1 x ap tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-xm2 y an tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xm1 x sp tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xm2 y sn tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 
 * regenerative latch, lengthened to keep its offset small behind the input gain
 xm3 dx dy x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
