@@ -169,7 +169,8 @@ done still high at E0 of a re-trim
 Comparator slow at ss_cold
    At ss_cold the comparator takes 11.6 to 12.9 ns to decide 0.5 mV, against the plan's 10 ns.
    The strobe stays high for 25 ns and the controller reads the answer at the next falling edge,
-   so the decision is settled well before it is used, and the comparator is left as it is.
+   so the decision is settled well before it is used, and the comparator is left as it is. The
+   preamplifier that came later (see below) brought it to about 2 ns.
 
 Decision threshold far off under mismatch
    With mismatch on, the whole-circuit trim landed at 12.98 and 12.08 dB at tt (seeds 1 and 2).
@@ -212,6 +213,19 @@ Latch kickback through the preamplifier
    A 32/1 um latch pair kicked the hold nodes by 3.5 mV each strobe through the preamplifier's
    gate-drain capacitance. The latch pair is 16/1 um with 0.4 pF on each preamplifier output
    (1.2 mV).
+
+Decision path at 0.57 dB at ss_hot
+   With one preamplifier stage the decision bench gave an offset sigma of 0.57 dB at ss_hot over 8
+   seeds, against the 0.5 dB limit. Resistor loads to vss cap a stage's gain at its output level
+   over n·Ut, and a higher level starves the latch at ss_cold. A second preamplifier stage at the
+   same output level (48/1.5 um pair, 50 kohm loads, 12 uA) now sits ahead of the latch, with the
+   0.4 pF kickback caps on its outputs. The sigma is 0.24 to 0.39 dB over the five corners.
+
+Detector time constant at ss_hot_rhigh
+   With the second preamplifier stage the detector bench reads 26.2 ns at ss_hot_rhigh (nominal,
+   schematic detector pair) against 23.3 ns before, and the plan's 25 ns. More capacitance on the
+   first-stage outputs did not change it, and the step is read without strobes, so kickback is not
+   the cause. It is not solved yet.
 
 Drawn core
 ----------

@@ -102,7 +102,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        so on the sample that was trimmed. The decision path is measured as one block in dB.
      - ``make trim-mismatch`` (8 seeds at tt and ss_hot, doc/trim_mismatch.rst); decision bench,
        row decision_offset (8 seeds at each corner)
-     - TRIM_MISMATCH_RESULT
+     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst): ss_hot 8 seeds 14.14 to 15.19 dB, mean 14.88 dB, sigma 0.37 dB; tt 5 seeds 14.80 to 15.32 dB (3 seeds ran out of the bench's time limit on a shared machine). Row decision_offset in build/signoff/final: sigma 0.25 to 0.49 dB over the five corners (0.49 dB at ss_hot).
    * - 11
      - The detectors' DC level still rose through the trim (2 to 3 mV between the bit-4 and bit-0
        strobes), and the in-circuit slope was 1.35 to 1.9 mV/dB against the bench's 3.6 mV/dB.
@@ -112,7 +112,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        2.9 mV/dB by its physics, so the offset is held in dB.
      - trim bench, row detector_drift (reference detector's move between the bit-4 and bit-0
        strobes); detector bench (slope and offset after settling, from en, with both tones)
-     - DRIFT_RESULT
+     - Row detector_drift in build/signoff/final: 0.013 to 0.195 mV over the five corners. Detector bench: slope 2.4 mV/dB at tt after settling. The detector time constant misses 25 ns at ss_hot_rhigh (26.2 ns) and stands in signoff/pending.
    * - 12
      - At ss, 85 C, 1.62 V with passives high the constant-gm bias gives the least Gm1, and the
        noise figure was 5.02 dB at code 00000 on the schematic, before extraction.
@@ -121,7 +121,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        gate-source MIM, lighter stage-1 load, narrower stage-2 slices; tank and gate coil retuned
        for the extracted core.
      - noise bench at the five corners; core bench on the extracted core (signoff/lna_core.toml)
-     - NOISE_RESULT
+     - Extracted core in build/signoff/final: noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml): 4.08 dB at ss_hot_rhigh.
    * - 13
      - The first DAC step is 20·log10(31/30) = 0.285 dB by construction, 0.287 to 0.289 dB
        measured, against 0.3 dB, so group wiring and slice mismatch can take the rest.
@@ -129,7 +129,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
      - 32 slices always on: the first step is 20·log10(33/32) = 0.267 dB.
      - dac bench at the five corners; row dac_step_mismatch (20 seeds at tt); ``make dac-mismatch``
        (doc/dac_mismatch.rst)
-     - DAC_RESULT
+     - build/signoff/final: dac_step 0.26 to 0.27 dB at the five corners; dac_step_mismatch 0.256 to 0.266 dB over 20 seeds; ``make dac-mismatch`` largest step 0.266 dB.
    * - 14
      - With the controller's co-simulation image missing, ngspice only warned, and the trim bench
        ran 7 minutes before it reported that done never rose.

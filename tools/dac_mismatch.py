@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """DAC steps under mismatch"""
-import csv
 import datetime
 import re
 import subprocess
@@ -37,12 +36,11 @@ def read_sample(seed):
 
 
 def netlist_kind():
-    table = ROOT / OUT / "spec" / "values.csv"
-    if not table.is_file():
-        return "unknown (no values.csv)"
-    with open(table) as handle:
-        kinds = {row["netlist"] for row in csv.DictReader(handle) if row.get("where") == CORNER}
-    return ", ".join(sorted(kinds)) or "unknown"
+    """Which netlist the configuration simulates for the core."""
+    config = (ROOT / "signoff" / "nemtrim.toml").read_text()
+    if 'extracted = "build/extracted/lna_core_merged.spice"' in config:
+        return "extracted core with its parallel fingers merged"
+    return "schematic netlist"
 
 
 def write_record(rows, status, date):
@@ -52,7 +50,7 @@ def write_record(rows, status, date):
         "========================",
         "",
         "The high-range gain was simulated at every trim code for each mismatch sample at "
-        f"{CORNER}, on the {netlist_kind()} netlist, on {date} (UTC). The command was::",
+        f"{CORNER}, on the {netlist_kind()}, on {date} (UTC). The command was::",
         "",
         "   " + " ".join(COMMAND),
         "",

@@ -41,88 +41,109 @@ refin ---------------------------> detector pair <------------------------------
 
 ## Trimming
 
-1. Raise en and wait t_ready (1 us). The detectors settle within it with both tones applied, and the trim bench starts its trim 1 us after en.
+1. Raise en and wait t_ready, 1.7 us. The startup bench gives at most 1.62 us over the five corners, set by the supply current settling within 1 %. The detectors settle within 1 us with both tones applied, and the trim bench starts its trim 1 us after en, earlier than you need to.
 2. Apply -30 dBm at 2.44 GHz to rfin and -15 dBm, coherent, to refin.
 3. Raise trim_start just after a rising clk edge. The next rising edge is E0.
 4. Keep both tones until done rises, 19.5 periods (975 ns) later.
 
 The controller decides the five bits MSB first in a trial register, four clocks a bit, and strobes the comparator once a bit (every 200 ns). The result is copied to code only when bit 0 is decided, so a trim aborted by en low leaves the last completed code in place.
 
+## The drawn core
+
+![lna_core as drawn](doc/lna_core.png)
+
+layout/lna_core.py draws lna_core from the kit's layers with klayout.db: the stage-1 device and cascode with their MIMs and resistors, the constant-gm cell, the stage-2 slice groups with their output and dump cascodes in a common-centroid array with the slice replica and end dummies, the PMOS master beside its replica, the slice drivers and the coupling MIMs, each row in a guard ring. The core is 267 by 391 um. It passes the kit's KLayout DRC and Magic's full DRC with no error and matches its schematic in LVS (`signoff run signoff/lna_core.toml`). The coils, pad and ESD stay outside.
+
+Magic extracts the core finger by finger, about 1,200 devices, and the whole-circuit trim on that netlist took about an hour a corner. The benches therefore simulate the same capacitance-only extraction with its parallel fingers merged into multi-finger devices (nemtrim/fingers.py), which keeps every extracted capacitor and takes about as long as the schematic. The core's own noise row (signoff/lna_core.toml) simulates Magic's netlist as it is.
+
 ## Results
 
-Every figure comes from the schematic, on the netlists of this commit, on 2026-12-22. The trim rows (function_typical to power) are from `signoff run signoff/nemtrim.toml` in CI on a fresh clone; the others are from `signoff sim signoff/nemtrim.toml BENCH --corner CORNER`, one bench at one corner. Mismatch rows use 20 fixed seeds. The limits are the specification's, and a power figure in parentheses lies outside the corner that its row holds.
+Figures on the extracted core come from `signoff run signoff/nemtrim.toml --out build/signoff/final` on commit 87ba4ee (2026-12-23), which simulates lna_core from its extraction with the parallel fingers merged and the other blocks from their schematics. The last column comes from `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel --schematic --samples 0` on the same commit, so lna_core from its schematic, which carries no wire-load estimates any more. The trim bench was not run on the schematic of this commit. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ss_hot_rhigh | ss_cold | ff_cold | Schematic, worst corner |
 |---|---|---|---|---|---|---|---|
-| function_typical | trim.s21_high_db | 14 to 16 dB, tt | 15.04 |  |  |  | trim |
-| gain_high | trim.s21_high_db | 14 to 16 dB | 15.04 (code 01110) | 14.97 (11011) | 15.16 (01010) | 14.99 (00100) | trim |
-| gain_step | trim.gain_step_db | 10 to 14 dB | 12.06 | 11.97 | 11.97 | 12.17 | trim |
-| done_time | trim.done_ns | at most 1000 ns | 973.4 | 973.6 | 973.7 | 973.4 | trim |
-| power | trim.power_mw | at most 20 mW, tt | 17.36 | (20.00) | (13.14) | (14.73) | trim |
-| startup | startup.started | 1 | 1 | 1 | 1 | 1 | startup |
-| noise_figure | noise.nf_db | at most 5.0 dB | 3.74 | 4.43 | 3.39 | 3.05 | noise |
-| input_match | sparam.s11_max_db | at most -8 dB | -19.1 | -16.9 | -14.4 | -14.1 | sparam |
-| stability | sparam.mu_min | at least 1.0 | 1.027 | 1.022 | 1.035 | 1.034 | sparam |
-| compression | compression.p1db_dbm | at least -20 dBm | -16.5 | -15.7 | -16.6 | -18.0 | compression |
-| dac_step | dac.max_step_db | at most 0.3 dB | 0.287 | 0.285 | 0.286 | 0.289 | dac |
-| trim_level_linearity | trimlevel.gain_change_db | at most 0.2 dB | 0.069 | 0.053 | 0.088 | 0.089 | trimlevel |
-| noise_figure_stretch | noise.nf_db | at most 3.5 dB, tt | 3.74 (missed) |  |  |  | noise |
-| input_match_stretch | sparam.s11_max_db | at most -12 dB, tt | -19.1 |  |  |  | sparam |
-| untrimmed_gain | dac.gain_midscale_db | reported | 15.43 | 13.07 | 16.40 | 17.65 | dac |
-| dac_span | dac.span_db | reported | 6.26 | 6.28 | 6.28 | 6.22 | dac |
-| detector_offset | detector.offset_mv | reported, sigma of 20 | 1.03 | 1.02 | 1.03 | 1.03 | detector |
-| comparator_offset | comparator.offset_mv | reported, sigma of 20 | 1.31 | 1.18 | 0.98 | 1.35 | comparator |
-| model_noise_agreement | model.nf_error_db | at most 0.5 dB | not built |  |  |  | model |
-| model_trim_spread | model.post_trim_gain_db | 12.5 to 17.5 dB at 3 sigma | not built |  |  |  | model |
-| logic_bench, logic_reset, logic_done_time | sar.* | 0, 0, at most 1000 ns | not built |  |  |  | sar |
-| flow_violations, slack_slow, slack_fast | flow.* | 0, at least 0 ns | not built |  |  |  | flow |
+| function_typical | 14 to 16 dB, tt | 15.04 |  |  |  |  | not run |
+| gain_high | 14 to 16 dB | 15.04 | 15.00 | 14.94 | 15.14 | 15.07 | not run |
+| gain_step | 10 to 14 dB | 12.12 | 12.04 | 11.92 | 12.02 | 12.21 | not run |
+| done_time | at most 1000 ns | 973.4 | 973.6 | 973.6 | 973.7 | 973.4 | not run |
+| power | at most 20 mW, tt | 18.61 |  |  |  |  | not run |
+| detector_drift | at most 0.4 mV | 0.039 | 0.051 | 0.013 | 0.101 | 0.195 | not run |
+| startup | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 |
+| noise_figure | at most 5.0 dB | 2.98 | 3.65 | 4.03 | 2.65 | 2.35 | 3.65 (ss_hot_rhigh) |
+| input_match | at most -8 dB | -14.8 | -14.8 | -11.8 | -12.4 | -12.1 | -11.5 (ss_hot) |
+| stability | at least 1.0 | 1.038 | 1.033 | 1.045 | 1.045 | 1.044 | 1.031 (ss_hot) |
+| compression | at least -20 dBm | -17.8 | -16.8 | -17.0 | -18.5 | -19.4 | -19.0 (ff_cold) |
+| dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.264 | 0.261 | 0.263 | 0.268 (ff_cold) |
+| trim_level_linearity | at most 0.2 dB | 0.062 | 0.044 | 0.069 | 0.088 | 0.092 | 0.049 (ff_cold) |
+| detector_settling | at most 25 ns | 22.1 | 23.7 | 26.2 | 22.1 | 19.9 | not run |
+| comparator_decision | at most 10 ns | 0.91 | 1.40 | 1.40 | 1.98 | 0.54 | not run |
+| noise_figure_stretch | at most 3.5 dB, tt (stretch) | 2.98 |  |  |  |  | 3.65 (ss_hot_rhigh) |
+| input_match_stretch | at most -12 dB, tt (stretch) | -14.8 |  |  |  |  | -11.5 (ss_hot) |
+| untrimmed_gain | reported | 15.60 | 13.06 | 14.43 | 16.71 | 18.03 | 15.38, 12.53, 14.68, 17.01, 18.34 |
+| dac_span | reported | 5.86 | 5.89 | 5.87 | 5.85 | 5.79 | 5.85, 5.86, 5.88, 5.86, 5.85 |
 
-![High-range gain against trim code at the four corners](doc/dac_gain.png)
+The trims reached codes 13 (tt), 28 (ss_hot), 19 (ss_hot_rhigh), 8 (ss_cold) and 2 (ff_cold), with done 973 ns after trim_start at every corner. One trim run took about 27 minutes of wall time in that run, with the machine shared by other runs, and about 7 minutes alone.
 
-The plot is made by `make plots` (tools/plot_dac.py) from the dac bench. The trim window is shaded. At ss_hot code 31 gives only 15.57 dB, so that corner trims to code 27 with 0.6 dB left above 15 dB; at ff_cold code 0 gives 13.89 dB.
+Mismatch rows from the same run:
 
-The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives high). The power row holds at tt only. The noise-figure and input-match stretch rows hold at tt only and gate nothing.
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.34 (tt), 0.49 (ss_hot), 0.37 (ss_hot_rhigh), 0.26 (ss_cold), 0.25 (ff_cold) |
+| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.54 mV, mean -0.02 mV |
+| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.49 mV, mean -0.02 mV |
+| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.256 to 0.266 dB |
 
-Block figures, per corner, from the detector, comparator, compression, trimlevel and startup benches (ranges are over the 20 mismatch samples):
+The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): SIGNOFF PASS in the CI run on a fresh clone of commit 46e3569 (the same core), with core_noise_figure 2.92 dB at tt, 3.67 dB at ss_hot, 4.08 dB at ss_hot_rhigh, 2.70 dB at ss_cold and 2.19 dB at ff_cold.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Detector slope at 56 mV (mV/dB) | 3.59 to 3.71 | 2.79 to 2.86 | 4.16 to 4.35 | 4.41 to 4.75 |
-| Detector time constant (ns) | 15.3 to 19.9 | 12.1 to 16.2 | 16.6 to 20.7 | 17.8 to 20.3 |
-| Detector ripple, peak to peak (mV) | 0.96 to 1.12 | 1.04 to 1.20 | 0.85 to 1.04 | 0.93 to 1.13 |
-| Comparator decision at 0.5 mV (ns) | 3.5 to 3.6 | 5.2 to 5.3 | 11.6 to 12.9 | 2.4 to 2.5 |
-| Least vds above vdsat on the peak, -20 dBm, low range (mV) | 684 | 469 | 496 | 692 |
-| Least vds above vdsat on the peak, trim level, high range (mV) | 660 | 442 | 471 | 634 |
-| t_ready from the startup bench (ns) | 1798 | 1674 | 1844 | 1866 |
-| Supply current after start-up, startup bench (mA) | 9.77 | 10.84 | 8.70 | 8.88 |
+The whole-circuit trim under mismatch is recorded in doc/trim_mismatch.rst (`make trim-mismatch`, extracted core): at ss_hot 8 seeds give 14.14 to 15.19 dB (mean 14.88 dB, sigma 0.37 dB), and at tt the 5 seeds that finished give 14.80 to 15.32 dB. Three tt seeds ran out of the bench's time limit while the machine was shared and are listed as failed. The DAC under mismatch is in doc/dac_mismatch.rst.
 
-The whole-circuit cases (a trim started in the low range, re-trims from 00000 and 11111, en dropped and raised after a trim) are recorded in doc/trim_cases.rst by `make trim-cases`.
+![High-range gain against trim code](doc/dac_gain.png)
+
+The gain plot (`make plots`) was made on an earlier circuit and has not been redrawn.
+
+Failing rows and unbuilt parts stand in signoff/pending.
 
 ## Running it
 
 You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with the packages in requirements.txt, SKY130A under $PDK_ROOT, and signoff, the project's sign-off tool. The last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off.
 
-Run the main job, the whole circuit trimming itself at the typical corner (7 to 9 minutes):
+Run the main job, the whole circuit trimming itself at the typical corner on the extracted core (about 7 minutes):
 
     python3 -m pip install -r requirements.txt
     make all
     signoff sim signoff/nemtrim.toml trim --corner tt
 
+`make all` builds the controller's co-simulation image, draws the core (build/layout/lna_core.gds), extracts it with `signoff extract` and writes the merged netlist that the benches simulate (build/extracted/lna_core_merged.spice).
+
 Pass the tests (pytest on the measurement code, then the controller testbench):
 
     make test
 
-`signoff run signoff/nemtrim.toml` runs every bench at every corner, the mismatch runs and the planted fault, as CI does (.ci/run, 400 s on this machine). It ends in SIGNOFF OPEN today: the rows that fail are the model, sar and flow rows, whose parts are not built, and each stands in signoff/pending. `make trim-cases` runs the whole-circuit cases at tt, about 10 minutes each.
+`signoff run signoff/lna_core.toml` checks the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the core's noise figure at the five corners and the planted layout fault. `signoff run signoff/nemtrim.toml` runs every bench at every corner on the extracted core, the mismatch runs and the planted DAC fault, as CI does (.ci/run). It ends in SIGNOFF OPEN: every row that fails stands in signoff/pending.
+
+These targets run longer records outside CI and write them into doc/:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make trim-mismatch` | doc/trim_mismatch.rst | The trim bench with 8 fixed seeds at tt and ss_hot, with each sample's code and S21 |
+| `make dac-mismatch` | doc/dac_mismatch.rst | The dac bench with 20 fixed seeds at tt, with each seed's largest step |
+| `make crossings` | doc/crossings.rst | Every block bench at the seven crossings of process, supply, temperature and passives |
+| `make noise-breakdown` | printed | Each device's share of the noise factor at tt and ss_hot_rhigh |
+| `make trim-cases` | doc/trim_cases.rst | The whole-circuit cases at tt |
+| `make layout-plot` | doc/lna_core.png | The drawn core from its GDS |
+| `make plots` | doc/dac_gain.png | Gain against code at the five corners |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuit/ | One hand-written SPICE subcircuit a block; nemtrim.sp is the top level |
+| layout/ | The klayout.db script that draws lna_core |
 | rtl/ | The trim controller and its co-simulation wrapper (SystemVerilog) |
 | tb/ | The controller's directed Icarus testbench |
 | benches/ | ngspice decks, one a bench |
-| nemtrim/ | Measurement code (S-parameters, noise figure, compression, worst corner) and the trim bench command |
+| nemtrim/ | Measurement code (S-parameters, noise figure, compression, worst corner, headroom devices, finger merge) and the trim bench command |
+| tools/ | Scripts behind the make targets that record runs and plots |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked rows and the pending list |
-| doc/ | Design review, design notes and the whole-circuit trim cases |
+| doc/ | Design review, design notes, layout plot and the recorded runs |
