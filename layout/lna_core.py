@@ -453,6 +453,16 @@ def slice_array(row):
     row.mos("dummy", "vss vss vss", dummy)
 
 
+def driver_row(name, kind, size, rail):
+    """One side of the cascode line drivers, a finger for each cascode finger on the line."""
+    row = Row(name, kind)
+    width, length = size
+    for line, fingers in LINE_FINGERS.items():
+        select = "enb" if line == "og5" else line[0] + "gs" + line[2]
+        row.mos(line, "%s %s %s" % (line, select, rail), (kind, width * fingers, length, fingers))
+    return row
+
+
 def build_rows():
     rows = []
 
@@ -532,12 +542,7 @@ def build_rows():
     row.mos("nand2.xnb", "dsel5_mid rngb vss")
     rows.append(row)
 
-    row = Row("drivers_n", "nfet")
-    for line, fingers in LINE_FINGERS.items():
-        select = "enb" if line == "og5" else line[0] + "gs" + line[2]
-        width, length = LINE_DOWN
-        row.mos(line, "%s %s vss" % (line, select), ("nfet", width * fingers, length, fingers))
-    rows.append(row)
+    rows.append(driver_row("drivers_n", "nfet", LINE_DOWN, "vss"))
 
     # Bias mirror, its master beside the replica, and the constant-gm mirror
     row = Row("bias_p", "pfet")
@@ -568,12 +573,7 @@ def build_rows():
     row.mos("nand2.xpb", "dgs5 rngb vdd")
     rows.append(row)
 
-    row = Row("drivers_p", "pfet")
-    for line, fingers in LINE_FINGERS.items():
-        select = "enb" if line == "og5" else line[0] + "gs" + line[2]
-        width, length = LINE_UP
-        row.mos(line, "%s %s vdd" % (line, select), ("pfet", width * fingers, length, fingers))
-    rows.append(row)
+    rows.append(driver_row("drivers_p", "pfet", LINE_UP, "vdd"))
 
     for row in rows:
         row.finish()
