@@ -25,10 +25,10 @@ xccp gp 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 xccn gn 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 xmfp vdd gp inp 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
 xmfn vdd gn inn 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
-xmsp inp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-xmsn inn nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xmsp inp nb 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+xmsn inn nb 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
+xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
 xmcb icmp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 xcmp vdd 0 strobe inp inn out icmp strongarm

@@ -1,22 +1,15 @@
 detector pair settling, offset, slope, ripple and time constant
 .include ../circuit/nemtrim.sp
+.include ../circuit/bias.sp
 
-* supply and bias; en rises at 60 ns as in the trim bench
+* supply, and the detector bias from the core's bias block (its schematic: the drawn core adds
+* only capacitance). en rises at 60 ns as in the trim bench. The amplifier's RF path is left
+* out, which makes the run several times shorter; the trim bench carries the whole circuit.
 vdd vdd 0 {vdd}
 iiref vdd iref 20u
 ven en_src 0 pwl(0 0 60n 0 61n {vdd})
 ren en_src en 1k
-vrng rng_src 0 {vdd}
-rrng rng_src rng 1k
-vcode code_src 0 0
-rc0 code_src c0 1k
-rc1 code_src c1 1k
-rc2 code_src c2 1k
-rc3 code_src c3 1k
-rc4 vdd c4 1k
-rrfin rfin 0 50
-rrfout rfout 0 50
-xamp vdd 0 rfin rfout iref en rng c0 c1 c2 c3 c4 idet nemtrim_amp
+xbias vdd 0 iref en vdd 0 0 0 0 vdd vg2 og0 og1 og2 og3 og4 og5 dg0 dg1 dg2 dg3 dg4 dg5 idet bias
 
 * tones from the start, 56 mV peak from 25 ohm on each input
 * The ina tone steps up 1 dB at 2.0 us and back at 2.2 us.

@@ -222,10 +222,23 @@ Decision path at 0.57 dB at ss_hot
    0.4 pF kickback caps on its outputs. The sigma is 0.24 to 0.39 dB over the five corners.
 
 Detector time constant at ss_hot_rhigh
-   With the second preamplifier stage the detector bench reads 26.2 ns at ss_hot_rhigh (nominal,
-   schematic detector pair) against 23.3 ns before, and the plan's 25 ns. More capacitance on the
-   first-stage outputs did not change it, and the step is read without strobes, so kickback is not
-   the cause. It is not solved yet.
+   With the second preamplifier stage the detector bench read 26.2 ns at ss_hot_rhigh (nominal)
+   against 23.3 ns before, and the plan's 25 ns. The slower edge is the rising one, which the
+   follower's own transconductance, I/Ut, sets against the hold cap and the preamplifier's gate
+   capacitance. Attempts, each a nominal detector bench run at ss_hot_rhigh:
+
+   1. More capacitance on the first-stage outputs: no change, and the step is read without
+      strobes, so kickback is not the cause.
+   2. Hold caps of 1.0 pF in place of 1.2 pF: 24.2 ns, with 8.4 mV of ripple in place of 7.1 mV
+      and a lower slope.
+   3. Sinks of 6 uA in place of 4 uA: 18.3 ns, but the ripple grew and the slope fell from 2.22
+      to 2.15 mV/dB, so the decision bench's sigma at ss_hot (8 seeds) rose from 0.486 to
+      0.502 dB, past the 0.5 dB row.
+
+   Fix: sinks of 8 uA with 2.4 pF hold caps, so the droop between peaks is that of 4 uA on
+   1.2 pF while the transconductance doubles: 21.0 ns at ss_hot_rhigh and 18.2 ns at ss_hot,
+   slope 2.28 mV/dB, ripple 4.2 mV, and a decision sigma of 0.476 dB at ss_hot over the same 8
+   seeds (schematic detector pair and comparator).
 
 Drawn core
 ----------

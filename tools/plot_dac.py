@@ -13,21 +13,26 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_hot_rhigh", "ss_cold", "ff_cold")
 PLOT = ROOT / "doc" / "dac_gain.png"
+OUT = Path("build") / "plots" / "dac"
+COMMAND = ["signoff", "sim", "signoff/nemtrim.toml", "dac", "--corner", ",".join(CORNERS),
+           "--samples", "0", "-j", str(len(CORNERS)), "--out", str(OUT)]
 
 
 def gains(corner):
-    """Run the dac bench at one corner and return the gain of each code."""
-    print(f"== dac bench at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", "signoff/nemtrim.toml", "dac", "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    log = ROOT / "build" / "signoff" / "nemtrim.sim.dac" / "spec" / "dac" / corner / "post.log"
+    """The gain of each code at one corner, from the dac bench's post-processing log."""
+    log = ROOT / OUT / "spec" / "dac" / corner / "post.log"
     found = dict(re.findall(r"^s21_code(\d+)_db = (\S+)$", log.read_text() if log.is_file() else "", re.MULTILINE))
-    if result.returncode != 0 or len(found) != 32:
-        sys.exit(f"error: the dac bench at {corner} gave {len(found)} of 32 codes (exit {result.returncode})")
+    if len(found) != 32:
+        sys.exit(f"error: the dac bench at {corner} gave {len(found)} of 32 codes")
     return [float(found[str(code)]) for code in range(32)]
 
 
 def main():
+    print("running", " ".join(COMMAND), flush=True)
+    result = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        print(result.stdout[-2000:], result.stderr[-2000:])
+        sys.exit(f"error: the dac bench exited {result.returncode}")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         axes.plot(range(32), gains(corner), marker=".", label=corner)

@@ -14,7 +14,7 @@ OUT = ROOT / "build" / "signoff" / "trim-mismatch"
 CORNERS = ("tt", "ss_hot")
 SAMPLES = 8
 FIGURES = ("code", "s21_high_db", "gain_step_db", "done_ns", "drift_mv", "vdo_move_mv")
-NETLIST = "extracted core" if "--extracted" in sys.argv else "schematic"
+NETLIST = "schematic" if "--schematic" in sys.argv else "extracted core"
 
 
 def read_sample(folder):
@@ -45,7 +45,7 @@ def corner_rows(corner):
 
 def main():
     command = ["signoff", "sim", "signoff/nemtrim.toml", "trim", "--corner", ",".join(CORNERS),
-               "--samples", str(SAMPLES), "-j", "6", "--out", str(OUT.relative_to(ROOT))]
+               "--samples", str(SAMPLES), "-j", "8", "--out", str(OUT.relative_to(ROOT))]
     if NETLIST == "schematic":
         command.append("--schematic")
     print("running", " ".join(command), flush=True)
