@@ -32,10 +32,9 @@ xmsb sn ap stail stail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 
 xrsa sp vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
 xrsb sn vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
 
-* The latch pair kicks these nodes at each strobe. 0.4 pF each keeps the kick small, and the
-* first stage isolates it further from the hold caps.
-xcla sp vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xclb sn vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* No capacitor on these nodes: the first stage isolates the hold caps from the latch's kick,
+* and with 0.4 pF here the stage recovered too slowly from the low range's overdrive at the
+* start of a trim (a 50 kohm and 0.7 pF pole) and sat 0.3 mV further from balance.
 
 * tail
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58

@@ -240,6 +240,31 @@ Detector time constant at ss_hot_rhigh
    slope 2.28 mV/dB, ripple 4.2 mV, and a decision sigma of 0.476 dB at ss_hot over the same 8
    seeds (schematic detector pair and comparator).
 
+Comparator slow out of the low range
+   ``make trim-cases`` at tt: the trim started with the range pin low ended at 10000 in place of
+   the plain trim's 01101. Before E0 the output tone is 12 dB down, vdo - vdr sits near -9.8 mV
+   and drives the second preamplifier stage to about -190 mV. Its 50 kohm loads with 0.4 pF kick
+   caps and the latch gates made a pole near 35 ns, so 100 ns after E0, at the bit-4 strobe, the
+   stage still read -20 mV while the detectors already gave +0.9 mV, and bit 4 was kept. A step
+   test (tone from -12 dB to +0.4 dB, strobe 100 ns later, tt, nominal) decided wrongly with the
+   caps and rightly without them; +0.2 dB is still decided wrongly, which costs at most about
+   that much gain. The caps are gone: the first stage keeps the latch's kick off the hold caps,
+   and the decision bench (8 seeds) gives a sigma of 0.31 dB at tt and 0.43 dB at ss_hot in
+   place of 0.34 and 0.48 dB, with the mean threshold at -0.33 mV in place of -0.60 mV at
+   ss_hot. The comparator's decision at 0.5 mV takes 5.0 ns at ss_cold in place of 2.0 ns.
+
+Reference detector kicked by a step on the output detector (open)
+   ``make trim-cases`` at tt: the trim started in the low range and the re-trim after a trim
+   without the reference tone reach the plain trim's code, but the reference detector moves 1.15
+   and 0.91 mV between the bit-4 and bit-0 strobes, against the 0.4 mV of detector_drift. A step
+   test of the detector pair alone (tone on the output side from -12 dB to 0 dB, tt, nominal)
+   kicks vdr by 0.74 mV 20 ns after the step and 0.08 mV after 100 ns with the comparator on the
+   hold caps, and by at most 0.14 mV without it; 10 pF on the detectors' shared gate-bias node
+   changes nothing. The kick therefore comes through the preamplifier's input pair, whose
+   common source follows the step. In the re-trim case the reference detector's own tone returns
+   200 ns before the re-trim, and that detector is still settling at the bit-4 strobe; its
+   large-step settling has not been measured on its own yet. Not mended yet.
+
 Drawn core
 ----------
 
@@ -270,6 +295,16 @@ Netgen ignores a parameter passed to a subcircuit
    The slice line drivers were one subcircuit with a fingers parameter, which netgen read at its
    default of 1. They are written out as 24 devices with their sizes in the schematic.
 
+Supply current with en low at ff, 85 C (open)
+   ``make crossings`` found started = 0 at ff, 1.62 V, 85 C with passives low and high: with en
+   low the core draws 19.6 and 21.5 uA, against the startup bench's 10 uA, while the locked
+   corners read 1.7 to 3.5 uA. An operating point with en low at ff, 1.62 V, 85 C, passives low,
+   on the extracted core, puts 17.4 uA of it in the slice line drivers: with en low every og and
+   dump line sits low, so each line's pull-up PMOS (4 um a finger, 0.15 um long, about 1,000 um in
+   all) is off with the whole supply across it, at about 17 nA/um. Not mended yet. High-threshold
+   pull-ups (pfet_01v8_hvt) would cut that leakage several times over at some loss of drive; they
+   change the driver rows of the drawn core.
+
 Magic counts part of every MIM twice
    Magic adds about 0.09 fF/um² of met3 to met4 capacitance in parallel with each MIM, which the
    kit's own generator drawing also shows (28 fF on the gate-source MIM). It stays in the
@@ -294,6 +329,12 @@ Trimmed gain measured on another sample
 Missing controller image went unnoticed
    With build/rtl/sar_cosim.vvp missing, ngspice only warned and the bench ran for 7 minutes
    before it reported that done never rose. The bench now stops before the transient.
+
+High-range AC after a low-range start
+   With the AC in the transient's deck, the trim bench held the range line at the level that the
+   transient left. After a trim started with the range pin low, the controller returns the line
+   to the pin when done rises, so the bench stopped on its own check that the AC ran in the high
+   range. The bench now holds the range line high for the high-range AC.
 
 Longer time step broke the co-simulation
    A 25 ps maximum step in the trim transient made ngspice step back in time, which the Icarus

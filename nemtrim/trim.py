@@ -146,7 +146,7 @@ tran 15p {plan.stop:.6g} 0 15p
 wrdata trim_tran.txt v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
 + v(xdut.vdo) v(xdut.vdr) v(xdut.strobe)
 
-* hold the lines at the levels that the transient ended with
+* hold the code lines at the levels that the transient ended with, and the range line high
 let high = {vdd}
 {hold_lines(plan.stop)}
 
@@ -172,12 +172,19 @@ def force_lines(vdd):
 
 
 def hold_lines(stop):
-    """Control lines that read each forced line at the end of the transient and hold it there."""
+    """Control lines that hold each code line at its level at the end of the transient.
+
+    The range line is held high for the high-range AC: after a trim started with the range
+    pin low, the controller returns the line to the pin's level when done rises.
+    """
     lines = []
     for name in FORCED_LINES:
-        lines += [f"meas tran end_{name} find v(xdut.{name}) at={stop - 1e-9:.6g}",
-                  f"let level_{name} = (end_{name} gt high/2) * high",
-                  f"alter vforce_{name} dc = $&level_{name}",
+        if name == "rng":
+            lines.append("let level_rng = high")
+        else:
+            lines += [f"meas tran end_{name} find v(xdut.{name}) at={stop - 1e-9:.6g}",
+                      f"let level_{name} = (end_{name} gt high/2) * high"]
+        lines += [f"alter vforce_{name} dc = $&level_{name}",
                   f"echo \"forced_{name} = $&level_{name}\"",
                   f"alter rforce_{name} = 0.1"]
     lines.append("alter rforce_en = 0.1")

@@ -24,7 +24,7 @@ CROSSINGS = [
 
 # shortest bench of each block, and the figures recorded from it
 BENCHES = {
-    "startup": ("bias and constant-gm start-up", ["started", "t_ready_ns", "supply_ma"]),
+    "startup": ("bias and constant-gm start-up", ["started", "t_ready_ns", "supply_ma", "supply_off_ua", "ramp_error_pct"]),
     "sparam": ("input match and stability", ["s11_max_db", "mu_min"]),
     "noise": ("stage 1 and stage 2 noise", ["nf_db"]),
     "dac": ("stage-2 slices and DAC", ["max_step_db", "gain_midscale_db", "span_db", "s21_code0_db", "s21_code31_db"]),
@@ -96,7 +96,12 @@ def main():
             lines.append(f"   * - {corner}")
             lines += [f"     - {found.get(name, 'no value')}" for name in names]
         lines.append("")
-    lines += ["Row verdicts", "------------", "", "::", ""] + [f"   {line}" for line in verdicts] + [""]
+    lines += ["Row verdicts", "------------", "",
+              "The startup bench reports started = 1 when the supply current after the ramp is above",
+              "4 mA and within 1 % of its value after en, the current with en low (supply_off_ua) is",
+              "under 10 uA, and vb1 is above 0.3 V (benches/startup.sp). The stretch rows are held at tt",
+              "alone in signoff/nemtrim.toml; they are printed here at every crossing and gate nothing.",
+              "", "::", ""] + [f"   {line}" for line in verdicts] + [""]
     RECORD.write_text("\n".join(lines))
     print(f"recorded in {RECORD.relative_to(ROOT)}")
     return 0 if result.returncode == 0 else 1

@@ -45,6 +45,7 @@ def run_case(case):
     if log.is_file():
         notes = [line for line in log.read_text().splitlines()
                  if line.startswith(("trim ", "code after", "error"))]
+    notes += [line for line in output.splitlines() if line.startswith("row ") and ", met " not in line]
     print(f"== case {case}: signoff sim exited {result.returncode} after {seconds:.0f} s", flush=True)
     return result.returncode, figures, notes, seconds
 
@@ -74,7 +75,8 @@ def main():
     for case, description in CASES.items():
         status, figures, notes, seconds = results[case]
         if status != 0:
-            outcome = f"failed: signoff sim exited {status}"
+            missed = [note.split(":")[0].removeprefix("row ") for note in notes if note.startswith("row ")]
+            outcome = f"failed: signoff sim exited {status}" + (f" ({', '.join(missed)})" if missed else "")
         else:
             outcome = verdict(case, figures, notes, reference_code)
         if case == "plain" and "code" in figures:
