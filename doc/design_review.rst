@@ -5,8 +5,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 specification later found two cases in the controller's pin behaviour (findings 8 and 9). The
 first whole circuit was then read as netlists and traces and run with mismatch on, which gave
 findings 10 to 14. The table keeps each finding with its failing case, its severity, the fix and
-the run that covers it. Results name the run that produced them. Findings 1 to 9 were answered on
-the schematic, findings 10 to 14 on the extracted core unless the result says otherwise.
+the run that covers it. Results name the run that produced them, and come from the extracted
+core unless the result says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
      - Stage 2 is 30 + code identical unit slices at constant current density, switched at their
        own cascodes, so gain follows 30 + code at every inversion level.
      - dac bench at every corner (dac_step, dac_span, untrimmed_gain)
-     - dac bench at the four corners: largest step 0.285 to 0.289 dB, span 6.22 to 6.28 dB, midscale gain 13.07 dB (ss_hot) to 17.65 dB (ff_cold), a spread of 4.58 dB.
+     - dac bench at the five corners on the extracted core (CI run on 931cc74): largest step 0.260 to 0.263 dB, span 5.79 to 5.89 dB, midscale gain 13.05 dB (ss_hot) to 18.02 dB (ff_cold), a spread of 4.97 dB.
    * - 2
      - res_high_po sets part of Z1 and the output termination, so the poly corner moves the gain.
        At ss, 85 C, passives low the trim ends at 11111 near 12.8 to 13.9 dB. The MIM corner
@@ -35,7 +35,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
      - Constant-gm bias on res_high_po for stage 1, stage-1 tank loaded to a Q near 2, corners
        paired with the passives that widen the spread.
      - trim and dac benches at the four corners
-     - Trim bench: 15.04 dB at code 01110 (tt), 14.97 dB at 11011 (ss_hot), 15.16 dB at 01010 (ss_cold) and 14.99 dB at 00100 (ff_cold). The crossings have not been run yet.
+     - Trim bench on the extracted core (CI run on a fresh clone of 931cc74): 15.03 dB at code 01101 (tt), 14.99 dB at 11100 (ss_hot), 14.93 dB at 10011 (ss_hot_rhigh), 15.13 dB at 01000 (ss_cold) and 15.06 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst): every binding row of the block benches is met at the seven crossings except startup at ff, 1.62 V, 85 C, whose supply current with en low (19.6 and 21.5 uA) exceeds the bench's 10 uA; it stands in signoff/pending.
    * - 3
      - A trim started in the low range, or a re-trim from 00000 or 11111, steps the output
        detector at E0. With a 60 to 75 ns detector time constant the residual at the bit-4
@@ -44,20 +44,20 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
      - Detector time constant at most 25 ns.
      - ``make trim-cases`` (low-range start, re-trims from 00000 and 11111); detector bench
        time constant
-     - ``make trim-cases`` at tt (doc/trim_cases.rst): the trim started in the low range and the re-trims from 00000 and 11111 all reach code 01110 and 15.04 dB, as the plain trim does. Detector bench: time constant 12.1 to 20.7 ns over the four corners.
+     - ``make trim-cases`` at tt on the extracted core (doc/trim_cases.rst): the trim started in the low range and the re-trims from 00000 and 11111 all reach code 01101 and 15.03 dB, as the plain trim does. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV) and stand in signoff/pending. Detector bench (CI run on 931cc74): time constant 14.9 to 19.6 ns over the five corners.
    * - 4
      - A Z1 of 100 ohm swings the stage-1 drain 316 mV at -20 dBm and leaves stage 2 without
        headroom at ss_cold and code 11111.
      - serious
      - Gm1 near 0.06 S, Z1 near 75 ohm, gm2 near 50 mS, output cascodes sized for the high range.
      - compression and trimlevel benches, least headroom on the peak
-     - At -20 dBm in the low range (compression bench) the least margin above vdsat is 469 mV (ss_hot); at the trim level (trimlevel bench) it is 442 mV (ss_hot). Compression is -15.7 to -18.0 dBm.
+     - Extracted core, CI run on 931cc74: at -20 dBm in the low range (compression bench) the least margin above vdsat is 376 mV (ss_hot_rhigh); at the trim level (trimlevel bench) it is 349 mV (ss_hot_rhigh). Compression is -16.8 to -19.4 dBm.
    * - 5
      - en low reset the code, so the part ran untrimmed after the first power-down.
      - serious
      - A separate rst_n resets the controller. en low aborts a trim and keeps code and done.
      - ``make trim-cases`` (en dropped and raised); controller testbench
-     - ``make trim-cases`` at tt: code 01110 before and after en is dropped for 200 ns and raised, and 15.04 dB at that code. Controller testbench: 372 passed, 0 failed.
+     - ``make trim-cases`` at tt on the extracted core: code 01101 before and after en is dropped for 200 ns and raised, and 15.03 dB at that code. Controller testbench: 372 passed, 0 failed (CI run on 931cc74).
    * - 6
      - trim_start held high through an en toggle looked like a new start on unsettled blocks.
      - moderate
@@ -65,14 +65,14 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        trim_start at least t_ready after en.
      - controller testbench (held through rst_n and en, en released at each clock phase);
        startup bench gives t_ready
-     - Controller testbench: 372 checks passed, 0 failed. Startup bench: t_ready 1674 to 1866 ns over the four corners; the trim bench launches trim_start 2 us after en.
+     - Controller testbench: 372 checks passed, 0 failed. Startup bench (CI run on 931cc74): t_ready 974 to 1606 ns over the five corners; the trim bench launches trim_start 1 us after en, with both tones on from the start, and the detectors' drift over the trim is held by detector_drift.
    * - 7
      - The trim bench needs about 1.4 us of transient, and all runs add up to 170 to 210 CPU
        minutes, against the plan's 90.
      - moderate
      - Run time re-estimated; circuit faults act on AC benches.
      - trim bench run time and CI wall time
-     - The trim bench (3.25 us of transient, then AC) ran 377 to 389 s a corner in CI, and the re-trim cases 569 to 591 s. CI's wall time on a fresh clone was 400 s, with the four trim corners run side by side.
+     - On the extracted core the trim bench (2.25 us of transient, then AC in the same deck) takes about 7 minutes a corner alone on the machine, and the re-trim cases about 11. CI's wall time on a fresh clone of 931cc74 was 1,195 s, with the five trim corners run side by side.
    * - 8
      - A low of en shorter than a clock period, or one taken while clk is stopped, is never
        sampled by the synchroniser. The bias powers down, the trim carries on, and at ff_cold
@@ -102,7 +102,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        so on the sample that was trimmed. The decision path is measured as one block in dB.
      - ``make trim-mismatch`` (8 seeds at tt and ss_hot, doc/trim_mismatch.rst); decision bench,
        row decision_offset (8 seeds at each corner)
-     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst): ss_hot 8 seeds 14.14 to 15.19 dB, mean 14.88 dB, sigma 0.37 dB; tt 5 seeds 14.80 to 15.32 dB (3 seeds ran out of the bench's time limit on a shared machine). Row decision_offset in build/signoff/final: sigma 0.25 to 0.49 dB over the five corners (0.49 dB at ss_hot).
+     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst, circuits of 931cc74): tt 8 seeds 14.59 to 15.33 dB, mean 14.98 dB, sigma 0.29 dB; ss_hot 8 seeds 14.30 to 15.17 dB, mean 14.82 dB, sigma 0.36 dB. Row decision_offset (CI run on 931cc74): sigma 0.24 to 0.43 dB over the five corners (0.43 dB at ss_hot).
    * - 11
      - The detectors' DC level still rose through the trim (2 to 3 mV between the bit-4 and bit-0
        strobes), and the in-circuit slope was 1.35 to 1.9 mV/dB against the bench's 3.6 mV/dB.
@@ -112,7 +112,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        2.9 mV/dB by its physics, so the offset is held in dB.
      - trim bench, row detector_drift (reference detector's move between the bit-4 and bit-0
        strobes); detector bench (slope and offset after settling, from en, with both tones)
-     - Row detector_drift in build/signoff/final: 0.013 to 0.195 mV over the five corners. Detector bench: slope 2.4 mV/dB at tt after settling. The detector time constant misses 25 ns at ss_hot_rhigh (26.2 ns) and stands in signoff/pending.
+     - Row detector_drift (CI run on 931cc74): 0.005 to 0.095 mV over the five corners. Detector bench: slope 2.47 mV/dB at tt and 2.13 to 2.87 mV/dB over the five corners after settling. The time constant is 19.6 ns at ss_hot_rhigh with 8 uA sinks on 2.4 pF hold caps (finding 3).
    * - 12
      - At ss, 85 C, 1.62 V with passives high the constant-gm bias gives the least Gm1, and the
        noise figure was 5.02 dB at code 00000 on the schematic, before extraction.
@@ -121,7 +121,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
        gate-source MIM, lighter stage-1 load, narrower stage-2 slices; tank and gate coil retuned
        for the extracted core.
      - noise bench at the five corners; core bench on the extracted core (signoff/lna_core.toml)
-     - Extracted core in build/signoff/final: noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml): 4.08 dB at ss_hot_rhigh.
+     - Extracted core (CI run on 931cc74): noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml, same run): 4.08 dB at ss_hot_rhigh.
    * - 13
      - The first DAC step is 20·log10(31/30) = 0.285 dB by construction, 0.287 to 0.289 dB
        measured, against 0.3 dB, so group wiring and slice mismatch can take the rest.
@@ -129,7 +129,7 @@ the schematic, findings 10 to 14 on the extracted core unless the result says ot
      - 32 slices always on: the first step is 20·log10(33/32) = 0.267 dB.
      - dac bench at the five corners; row dac_step_mismatch (20 seeds at tt); ``make dac-mismatch``
        (doc/dac_mismatch.rst)
-     - build/signoff/final: dac_step 0.26 to 0.27 dB at the five corners; dac_step_mismatch 0.256 to 0.266 dB over 20 seeds; ``make dac-mismatch`` largest step 0.266 dB.
+     - CI run on 931cc74: dac_step 0.260 to 0.263 dB at the five corners; dac_step_mismatch 0.256 to 0.266 dB over 20 seeds; ``make dac-mismatch`` largest step 0.266 dB.
    * - 14
      - With the controller's co-simulation image missing, ngspice only warned, and the trim bench
        ran 7 minutes before it reported that done never rose.

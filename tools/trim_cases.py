@@ -94,7 +94,7 @@ def main():
         "case, the five side by side, with NEMTRIM_TRIM_CASE set to the case. The trim bench simulates",
         "the extracted core (make extract) with the other blocks as schematics, at the typical corner",
         "and without mismatch. A case passes when signoff",
-        "finds the trim bench's rows met (gain_high, gain_step, done_time and power) and, after",
+        "finds the trim bench's rows met (gain_high, gain_step, done_time, power and detector_drift) and, after",
         "the plain trim, the code is within one step of the plain trim's code. A re-trim case also",
         "needs its first trim, made with one tone absent, to end at the end code that it names.",
         "",
