@@ -53,52 +53,55 @@ xdsel5 vdd vss en rngb dgs5 bias_nand2
 * cascode line drivers
 * One 4 um pull-up and one 1 um pull-down finger for each cascode finger that the line drives.
 * The pull-up is the line's only RF ground, so it is sized to 0.1 of the gate reactance.
+* The pull-ups are high-threshold devices: with en low every line sits low and they hold the
+* whole supply. Standard pull-ups leaked 17 uA at ff, 1.62 V, 85 C; the hvt ones leave the core
+* 2 to 4 uA there, and their lower drive moves the noise figure by less than 0.01 dB.
 * Sizes are written out on every device because netgen ignores a parameter passed to a subcircuit.
-xog0_up og0 ogs0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
+xog0_up og0 ogs0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xog0_down og0 ogs0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xog1_up og1 ogs1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xog1_up og1 ogs1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 xog1_down og1 ogs1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
-xog2_up og2 ogs2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+xog2_up og2 ogs2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 xog2_down og2 ogs2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
 + ad=0.58 as=0.87 pd=5.16 ps=7.74
-xog3_up og3 ogs3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
+xog3_up og3 ogs3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 nf=8
 + ad=4.64 as=5.8 pd=34.32 ps=42.9
 xog3_down og3 ogs3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8
 + ad=1.16 as=1.45 pd=10.32 ps=12.9
-xog4_up og4 ogs4 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16
+xog4_up og4 ogs4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=64 l=0.15 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22
 xog4_down og4 ogs4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16
 + ad=2.32 as=2.61 pd=20.64 ps=23.22
-xog5_up og5 enb vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32
+xog5_up og5 enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=128 l=0.15 nf=32
 + ad=18.56 as=19.72 pd=137.3 ps=145.9
 xog5_down og5 enb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=32
 + ad=4.64 as=4.93 pd=41.28 ps=43.86
-xdg0_up dg0 dgs0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3
+xdg0_up dg0 dgs0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=3
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdg0_down dg0 dgs0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xdg1_up dg1 dgs1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6
+xdg1_up dg1 dgs1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=6
 + ad=3.48 as=4.64 pd=25.74 ps=34.32
 xdg1_down dg1 dgs1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=6
 + ad=0.87 as=1.16 pd=7.74 ps=10.32
-xdg2_up dg2 dgs2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12
+xdg2_up dg2 dgs2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=12
 + ad=6.96 as=8.12 pd=51.48 ps=60.06
 xdg2_down dg2 dgs2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=12
 + ad=1.74 as=2.03 pd=15.48 ps=18.06
-xdg3_up dg3 dgs3 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24
+xdg3_up dg3 dgs3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=96 l=0.15 nf=24
 + ad=13.92 as=15.08 pd=102.96 ps=111.54
 xdg3_down dg3 dgs3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24
 + ad=3.48 as=3.77 pd=30.96 ps=33.54
-xdg4_up dg4 dgs4 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48
+xdg4_up dg4 dgs4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=192 l=0.15 nf=48
 + ad=27.84 as=29 pd=205.92 ps=214.5
 xdg4_down dg4 dgs4 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=48
 + ad=6.96 as=7.25 pd=61.92 ps=64.5
-xdg5_up dg5 dgs5 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.15 nf=96
+xdg5_up dg5 dgs5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=384 l=0.15 nf=96
 + ad=55.68 as=56.84 pd=411.8 ps=420.4
 xdg5_down dg5 dgs5 vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=96
 + ad=13.92 as=14.21 pd=123.8 ps=126.4

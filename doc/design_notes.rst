@@ -295,15 +295,16 @@ Netgen ignores a parameter passed to a subcircuit
    The slice line drivers were one subcircuit with a fingers parameter, which netgen read at its
    default of 1. They are written out as 24 devices with their sizes in the schematic.
 
-Supply current with en low at ff, 85 C (open)
+Supply current with en low at ff, 85 C
    ``make crossings`` found started = 0 at ff, 1.62 V, 85 C with passives low and high: with en
-   low the core draws 19.6 and 21.5 uA, against the startup bench's 10 uA, while the locked
+   low the core drew 19.6 and 21.5 uA, against the startup bench's 10 uA, while the locked
    corners read 1.7 to 3.5 uA. An operating point with en low at ff, 1.62 V, 85 C, passives low,
-   on the extracted core, puts 17.4 uA of it in the slice line drivers: with en low every og and
-   dump line sits low, so each line's pull-up PMOS (4 um a finger, 0.15 um long, about 1,000 um in
-   all) is off with the whole supply across it, at about 17 nA/um. Not mended yet. High-threshold
-   pull-ups (pfet_01v8_hvt) would cut that leakage several times over at some loss of drive; they
-   change the driver rows of the drawn core.
+   on the extracted core, put 17.4 uA of it in the slice line drivers: with en low every og and
+   dump line sits low, so each line's pull-up PMOS (4 um a finger, 0.15 um long, about 1,000 um
+   in all) is off with the whole supply across it, at about 17 nA/um. The pull-ups are now
+   pfet_01v8_hvt, drawn with the kit's high-threshold implant: 2.1 and 4.0 uA with en low at
+   those crossings (startup bench), and the noise figure, match and DAC steps at the five corners
+   move by less than 0.01 dB.
 
 Magic counts part of every MIM twice
    Magic adds about 0.09 fF/um² of met3 to met4 capacitance in parallel with each MIM, which the

@@ -35,7 +35,7 @@ core unless the result says otherwise.
      - Constant-gm bias on res_high_po for stage 1, stage-1 tank loaded to a Q near 2, corners
        paired with the passives that widen the spread.
      - trim and dac benches at the four corners
-     - Trim bench on the extracted core (CI run on a fresh clone of 931cc74): 15.03 dB at code 01101 (tt), 14.99 dB at 11100 (ss_hot), 14.93 dB at 10011 (ss_hot_rhigh), 15.13 dB at 01000 (ss_cold) and 15.06 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst): every binding row of the block benches is met at the seven crossings except startup at ff, 1.62 V, 85 C, whose supply current with en low (19.6 and 21.5 uA) exceeds the bench's 10 uA; it stands in signoff/pending.
+     - Trim bench on the extracted core (CI run on a fresh clone of 931cc74): 15.03 dB at code 01101 (tt), 14.99 dB at 11100 (ss_hot), 14.93 dB at 10011 (ss_hot_rhigh), 15.13 dB at 01000 (ss_cold) and 15.06 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst): every binding row of the block benches is met at the seven crossings, startup included once the slice line drivers' pull-ups became high-threshold devices (the core draws 2.1 and 4.0 uA with en low at ff, 1.62 V, 85 C).
    * - 3
      - A trim started in the low range, or a re-trim from 00000 or 11111, steps the output
        detector at E0. With a 60 to 75 ns detector time constant the residual at the bit-4

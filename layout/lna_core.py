@@ -127,6 +127,7 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
+HVTP = (78, 44)
 BOUNDARY = (235, 4)
 
 # Drawing pitches
@@ -195,6 +196,8 @@ def mosfet(cell, x0, y0, kind, width, length, fingers, nets, rail, packed=False,
     rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + span + 0.125, top + 0.125)
     if kind == "pfet_lvt":
         rect(cell, LVTN, x0 - 0.18, y0 - 0.18, x0 + span + 0.18, top + 0.18)
+    if kind == "pfet_hvt":
+        rect(cell, HVTP, x0 - 0.18, y0 - 0.18, x0 + span + 0.18, top + 0.18)
 
     # Draw gates and their contact bar
     centres = []
@@ -453,13 +456,13 @@ def slice_array(row):
     row.mos("dummy", "vss vss vss", dummy)
 
 
-def driver_row(name, kind, size, rail):
+def driver_row(name, kind, size, rail, device=None):
     """One side of the cascode line drivers, a finger for each cascode finger on the line."""
     row = Row(name, kind)
     width, length = size
     for line, fingers in LINE_FINGERS.items():
         select = "enb" if line == "og5" else line[0] + "gs" + line[2]
-        row.mos(line, "%s %s %s" % (line, select, rail), (kind, width * fingers, length, fingers))
+        row.mos(line, "%s %s %s" % (line, select, rail), (device or kind, width * fingers, length, fingers))
     return row
 
 
@@ -573,7 +576,8 @@ def build_rows():
     row.mos("nand2.xpb", "dgs5 rngb vdd")
     rows.append(row)
 
-    rows.append(driver_row("drivers_p", "pfet", LINE_UP, "vdd"))
+    # High-threshold pull-ups: with en low every line sits low, and these hold the supply
+    rows.append(driver_row("drivers_p", "pfet", LINE_UP, "vdd", device="pfet_hvt"))
 
     for row in rows:
         row.finish()

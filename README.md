@@ -99,7 +99,7 @@ Longer records, each naming its run:
 
 - doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, commit 931cc74's circuits): tt 8 seeds 14.59 to 15.33 dB, mean 14.98 dB, sigma 0.29 dB; ss_hot 8 seeds 14.30 to 15.17 dB, mean 14.82 dB, sigma 0.36 dB. Mean less and plus three sigma: 14.12 to 15.83 dB at tt and 13.74 to 15.91 dB at ss_hot, inside 15 ± 2.5 dB. Three ss_hot seeds end at 11111: at ss_hot the top code gives only about 0.4 dB above 15 dB on the nominal core (plot below).
 - doc/trim_cases.rst (`make trim-cases`, tt, extracted core): the plain trim, the low-range start, both re-trims and the en toggle all reach 01101 and 15.03 dB. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV); both stand in signoff/pending.
-- doc/crossings.rst (`make crossings`, extracted core, commit 931cc74's circuits): every binding row that the block benches hold is met at the seven crossings except startup at ff, 1.62 V, 85 C, where the core draws 19.6 and 21.5 uA with en low against the startup bench's 10 uA. It stands in signoff/pending.
+- doc/crossings.rst (`make crossings`, extracted core): every binding row that the block benches hold is met at the seven crossings. An earlier run found startup failing at ff, 1.62 V, 85 C, where the core drew 19.6 and 21.5 uA with en low against the startup bench's 10 uA; the slice line drivers' pull-ups are now high-threshold devices, and the core draws 2.1 and 4.0 uA there.
 - doc/dac_mismatch.rst (`make dac-mismatch`, extracted core): largest step 0.266 dB over 20 seeds at tt. It ran on an earlier commit with the same core and older detector sinks and comparator; the CI run's dac_step_mismatch row, the same bench and seeds on 931cc74, gives the same 0.256 to 0.266 dB.
 
 ![High-range gain against trim code](doc/dac_gain.png)
