@@ -124,6 +124,14 @@ Narrow slices compressed early
    4 um slices at the old current gave -19.55 dBm at ff_cold, 1.6 dB worse than their gain
    explains, because they run near velocity saturation. The slices are 3.5 um at 140 uA.
 
+Top code short at ss_hot under mismatch (open)
+   ``make trim-mismatch`` at ss_hot (extracted core, 8 seeds) ends three seeds at 11111, one of
+   them at 14.47 dB. On the nominal core ss_hot trims to code 27 or 28 and code 31 gives only
+   about 15.4 dB (``make plots``), so a sample whose gain is 0.5 dB low runs out of code. The
+   spread still lies inside 15 ± 2.5 dB at three sigma, but not inside the aim of 15 ± 1 dB.
+   Not mended yet: the span would have to move up by about half a dB at ss_hot without pushing
+   ff_cold's code 2 below 0.
+
 Trim loop
 ---------
 

@@ -26,7 +26,7 @@ core unless the result says otherwise.
      - Stage 2 is 30 + code identical unit slices at constant current density, switched at their
        own cascodes, so gain follows 30 + code at every inversion level.
      - dac bench at every corner (dac_step, dac_span, untrimmed_gain)
-     - dac bench at the five corners on the extracted core (CI run on 931cc74): largest step 0.260 to 0.263 dB, span 5.79 to 5.89 dB, midscale gain 13.05 dB (ss_hot) to 18.02 dB (ff_cold), a spread of 4.97 dB.
+     - dac bench at the five corners on the extracted core (CI run on d29d81f): largest step 0.260 to 0.264 dB, span 5.81 to 5.89 dB, midscale gain 13.07 dB (ss_hot) to 18.08 dB (ff_cold), a spread of 5.01 dB.
    * - 2
      - res_high_po sets part of Z1 and the output termination, so the poly corner moves the gain.
        At ss, 85 C, passives low the trim ends at 11111 near 12.8 to 13.9 dB. The MIM corner
@@ -35,7 +35,7 @@ core unless the result says otherwise.
      - Constant-gm bias on res_high_po for stage 1, stage-1 tank loaded to a Q near 2, corners
        paired with the passives that widen the spread.
      - trim and dac benches at the four corners
-     - Trim bench on the extracted core (CI run on a fresh clone of 931cc74): 15.03 dB at code 01101 (tt), 14.99 dB at 11100 (ss_hot), 14.93 dB at 10011 (ss_hot_rhigh), 15.13 dB at 01000 (ss_cold) and 15.06 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst): every binding row of the block benches is met at the seven crossings, startup included once the slice line drivers' pull-ups became high-threshold devices (the core draws 2.1 and 4.0 uA with en low at ff, 1.62 V, 85 C).
+     - Trim bench on the extracted core (CI run on a fresh clone of d29d81f): 15.04 dB at code 01101 (tt), 14.85 dB at 11011 (ss_hot), 14.95 dB at 10011 (ss_hot_rhigh), 15.15 dB at 01000 (ss_cold) and 15.11 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst): every binding row of the block benches is met at the seven crossings, startup included once the slice line drivers' pull-ups became high-threshold devices (the core draws 2.1 and 4.0 uA with en low at ff, 1.62 V, 85 C).
    * - 3
      - A trim started in the low range, or a re-trim from 00000 or 11111, steps the output
        detector at E0. With a 60 to 75 ns detector time constant the residual at the bit-4
@@ -44,20 +44,20 @@ core unless the result says otherwise.
      - Detector time constant at most 25 ns.
      - ``make trim-cases`` (low-range start, re-trims from 00000 and 11111); detector bench
        time constant
-     - ``make trim-cases`` at tt on the extracted core (doc/trim_cases.rst): the trim started in the low range and the re-trims from 00000 and 11111 all reach code 01101 and 15.03 dB, as the plain trim does. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV) and stand in signoff/pending. Detector bench (CI run on 931cc74): time constant 14.9 to 19.6 ns over the five corners.
+     - ``make trim-cases`` at tt on the extracted core (doc/trim_cases.rst, circuits of d29d81f): the trim started in the low range and the re-trim from 11111 reach code 01101 and 15.04 dB, as the plain trim does, and the re-trim from 00000 reaches 01100 and 14.85 dB. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV) and stand in signoff/pending. Detector bench (CI run on d29d81f): time constant 14.9 to 19.6 ns over the five corners.
    * - 4
      - A Z1 of 100 ohm swings the stage-1 drain 316 mV at -20 dBm and leaves stage 2 without
        headroom at ss_cold and code 11111.
      - serious
      - Gm1 near 0.06 S, Z1 near 75 ohm, gm2 near 50 mS, output cascodes sized for the high range.
      - compression and trimlevel benches, least headroom on the peak
-     - Extracted core, CI run on 931cc74: at -20 dBm in the low range (compression bench) the least margin above vdsat is 376 mV (ss_hot_rhigh); at the trim level (trimlevel bench) it is 349 mV (ss_hot_rhigh). Compression is -16.8 to -19.4 dBm.
+     - Extracted core, CI run on d29d81f: at -20 dBm in the low range (compression bench) the least margin above vdsat is 376 mV (ss_hot_rhigh); at the trim level (trimlevel bench) it is 348 mV (ss_hot_rhigh). Compression is -16.8 to -19.4 dBm.
    * - 5
      - en low reset the code, so the part ran untrimmed after the first power-down.
      - serious
      - A separate rst_n resets the controller. en low aborts a trim and keeps code and done.
      - ``make trim-cases`` (en dropped and raised); controller testbench
-     - ``make trim-cases`` at tt on the extracted core: code 01101 before and after en is dropped for 200 ns and raised, and 15.03 dB at that code. Controller testbench: 372 passed, 0 failed (CI run on 931cc74).
+     - ``make trim-cases`` at tt on the extracted core: code 01101 before and after en is dropped for 200 ns and raised, and 15.04 dB at that code. Controller testbench: 372 passed, 0 failed (CI run on d29d81f).
    * - 6
      - trim_start held high through an en toggle looked like a new start on unsettled blocks.
      - moderate
@@ -65,14 +65,14 @@ core unless the result says otherwise.
        trim_start at least t_ready after en.
      - controller testbench (held through rst_n and en, en released at each clock phase);
        startup bench gives t_ready
-     - Controller testbench: 372 checks passed, 0 failed. Startup bench (CI run on 931cc74): t_ready 974 to 1606 ns over the five corners; the trim bench launches trim_start 1 us after en, with both tones on from the start, and the detectors' drift over the trim is held by detector_drift.
+     - Controller testbench: 372 checks passed, 0 failed. Startup bench (CI run on d29d81f): t_ready 980 to 1603 ns over the five corners; the trim bench launches trim_start 1 us after en, with both tones on from the start, and the detectors' drift over the trim is held by detector_drift.
    * - 7
      - The trim bench needs about 1.4 us of transient, and all runs add up to 170 to 210 CPU
        minutes, against the plan's 90.
      - moderate
      - Run time re-estimated; circuit faults act on AC benches.
      - trim bench run time and CI wall time
-     - On the extracted core the trim bench (2.25 us of transient, then AC in the same deck) takes about 7 minutes a corner alone on the machine, and the re-trim cases about 11. CI's wall time on a fresh clone of 931cc74 was 1,195 s, with the five trim corners run side by side.
+     - On the extracted core the trim bench (2.25 us of transient, then AC in the same deck) takes about 7 minutes a corner alone on the machine, and the re-trim cases about 11. CI's wall time on a fresh clone of d29d81f was 1,211 s, with the five trim corners run side by side.
    * - 8
      - A low of en shorter than a clock period, or one taken while clk is stopped, is never
        sampled by the synchroniser. The bias powers down, the trim carries on, and at ff_cold
@@ -102,7 +102,7 @@ core unless the result says otherwise.
        so on the sample that was trimmed. The decision path is measured as one block in dB.
      - ``make trim-mismatch`` (8 seeds at tt and ss_hot, doc/trim_mismatch.rst); decision bench,
        row decision_offset (8 seeds at each corner)
-     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst, circuits of 931cc74): tt 8 seeds 14.59 to 15.33 dB, mean 14.98 dB, sigma 0.29 dB; ss_hot 8 seeds 14.30 to 15.17 dB, mean 14.82 dB, sigma 0.36 dB. Row decision_offset (CI run on 931cc74): sigma 0.24 to 0.43 dB over the five corners (0.43 dB at ss_hot).
+     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst, circuits of d29d81f): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB, three of them at code 11111. Row decision_offset (CI run on d29d81f): sigma 0.32 to 0.44 dB over the five corners (0.44 dB at ss_hot).
    * - 11
      - The detectors' DC level still rose through the trim (2 to 3 mV between the bit-4 and bit-0
        strobes), and the in-circuit slope was 1.35 to 1.9 mV/dB against the bench's 3.6 mV/dB.
@@ -112,7 +112,7 @@ core unless the result says otherwise.
        2.9 mV/dB by its physics, so the offset is held in dB.
      - trim bench, row detector_drift (reference detector's move between the bit-4 and bit-0
        strobes); detector bench (slope and offset after settling, from en, with both tones)
-     - Row detector_drift (CI run on 931cc74): 0.005 to 0.095 mV over the five corners. Detector bench: slope 2.47 mV/dB at tt and 2.13 to 2.87 mV/dB over the five corners after settling. The time constant is 19.6 ns at ss_hot_rhigh with 8 uA sinks on 2.4 pF hold caps (finding 3).
+     - Row detector_drift (CI run on d29d81f): 0.005 to 0.096 mV over the five corners. Detector bench: slope 2.47 mV/dB at tt and 2.13 to 2.87 mV/dB over the five corners after settling. The time constant is 19.6 ns at ss_hot_rhigh with 8 uA sinks on 2.4 pF hold caps (finding 3).
    * - 12
      - At ss, 85 C, 1.62 V with passives high the constant-gm bias gives the least Gm1, and the
        noise figure was 5.02 dB at code 00000 on the schematic, before extraction.
@@ -121,7 +121,7 @@ core unless the result says otherwise.
        gate-source MIM, lighter stage-1 load, narrower stage-2 slices; tank and gate coil retuned
        for the extracted core.
      - noise bench at the five corners; core bench on the extracted core (signoff/lna_core.toml)
-     - Extracted core (CI run on 931cc74): noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml, same run): 4.08 dB at ss_hot_rhigh.
+     - Extracted core (CI run on d29d81f): noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml, same run): 4.08 dB at ss_hot_rhigh.
    * - 13
      - The first DAC step is 20·log10(31/30) = 0.285 dB by construction, 0.287 to 0.289 dB
        measured, against 0.3 dB, so group wiring and slice mismatch can take the rest.
@@ -129,7 +129,7 @@ core unless the result says otherwise.
      - 32 slices always on: the first step is 20·log10(33/32) = 0.267 dB.
      - dac bench at the five corners; row dac_step_mismatch (20 seeds at tt); ``make dac-mismatch``
        (doc/dac_mismatch.rst)
-     - CI run on 931cc74: dac_step 0.260 to 0.263 dB at the five corners; dac_step_mismatch 0.256 to 0.266 dB over 20 seeds; ``make dac-mismatch`` largest step 0.266 dB.
+     - CI run on d29d81f: dac_step 0.260 to 0.264 dB at the five corners; dac_step_mismatch 0.259 to 0.269 dB over 20 seeds; ``make dac-mismatch`` largest step 0.266 dB.
    * - 14
      - With the controller's co-simulation image missing, ngspice only warned, and the trim bench
        ran 7 minutes before it reported that done never rose.

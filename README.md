@@ -58,53 +58,53 @@ Magic extracts the core finger by finger, about 1,200 devices, and the whole-cir
 
 ## Results
 
-Figures on the extracted core come from the CI run on a fresh clone of commit 931cc74 (2026-12-23, `bash .ci/run`, which runs `signoff run signoff/nemtrim.toml`; 1,195 s of wall time alone on 8 cores). That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. The last column comes from the core's schematic, which carries no wire-load estimates any more: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel --schematic --samples 0` on commit 7108b88, whose circuits differ from 931cc74 only in the comparator's kick caps, which these benches do not exercise. The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
+Figures on the extracted core come from the CI run on a fresh clone of commit d29d81f (2026-12-23, `bash .ci/run`, which runs `signoff run signoff/nemtrim.toml`; 1,211 s of wall time alone on 8 cores). That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. The last column comes from the core's schematic, which carries no wire-load estimates any more: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of d29d81f. The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
 
 | Row | Limit | tt | ss_hot | ss_hot_rhigh | ss_cold | ff_cold | Schematic |
 |---|---|---|---|---|---|---|---|
-| function_typical | 14 to 16 dB, tt | 15.03 |  |  |  |  | 14.82 (tt) |
-| gain_high | 14 to 16 dB | 15.03 | 14.99 | 14.93 | 15.13 | 15.06 | 14.82 (tt) |
-| gain_step | 10 to 14 dB | 12.12 | 12.04 | 11.92 | 12.02 | 12.21 | 12.24 (tt) |
+| function_typical | 14 to 16 dB, tt | 15.04 |  |  |  |  | 14.83 (tt) |
+| gain_high | 14 to 16 dB | 15.04 | 14.85 | 14.95 | 15.15 | 15.11 | 14.83 (tt) |
+| gain_step | 10 to 14 dB | 12.14 | 12.06 | 11.94 | 12.05 | 12.30 | 12.26 (tt) |
 | done_time | at most 1000 ns | 973.4 | 973.6 | 973.6 | 973.7 | 973.4 | 973.4 (tt) |
 | power | at most 20 mW, tt | 18.63 |  |  |  |  | 18.62 (tt) |
-| detector_drift | at most 0.4 mV | 0.019 | 0.019 | 0.005 | 0.052 | 0.095 | 0.006 (tt) |
+| detector_drift | at most 0.4 mV | 0.020 | 0.015 | 0.005 | 0.052 | 0.096 | 0.006 (tt) |
 | startup | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 |
 | noise_figure | at most 5.0 dB | 2.98 | 3.65 | 4.03 | 2.65 | 2.35 | 3.65 (ss_hot_rhigh) |
 | input_match | at most -8 dB | -14.8 | -14.8 | -11.8 | -12.4 | -12.1 | -11.5 (ss_hot) |
 | stability | at least 1.0 | 1.038 | 1.033 | 1.045 | 1.045 | 1.044 | 1.031 (ss_hot) |
-| compression | at least -20 dBm | -17.8 | -16.8 | -17.0 | -18.5 | -19.4 | -19.0 (ff_cold) |
-| dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.263 | 0.261 | 0.263 | 0.268 (ff_cold) |
-| trim_level_linearity | at most 0.2 dB | 0.061 | 0.044 | 0.069 | 0.088 | 0.091 | 0.049 (ff_cold) |
+| compression | at least -20 dBm | -17.8 | -16.8 | -17.0 | -18.6 | -19.4 | -19.1 (ff_cold) |
+| dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.264 | 0.261 | 0.262 | 0.268 (ff_cold) |
+| trim_level_linearity | at most 0.2 dB | 0.060 | 0.043 | 0.068 | 0.087 | 0.090 | 0.048 (ff_cold) |
 | detector_settling | at most 25 ns | 16.0 | 17.3 | 19.6 | 16.4 | 14.9 | no core in the bench |
 | comparator_decision | at most 10 ns | 1.90 | 2.57 | 3.18 | 5.04 | 1.38 | no core in the bench |
 | noise_figure_stretch | at most 3.5 dB, tt (stretch) | 2.98 |  |  |  |  | 3.65 (ss_hot_rhigh) |
 | input_match_stretch | at most -12 dB, tt (stretch) | -14.8 |  |  |  |  | -11.5 (ss_hot) |
-| untrimmed_gain | reported | 15.59 | 13.05 | 14.43 | 16.70 | 18.02 | 15.38, 12.52, 14.67, 17.01, 18.34 |
-| dac_span | reported | 5.85 | 5.89 | 5.87 | 5.85 | 5.79 | 5.85, 5.86, 5.88, 5.86, 5.85 |
+| untrimmed_gain | reported | 15.61 | 13.07 | 14.44 | 16.72 | 18.08 | 15.39, 12.54, 14.69, 17.03, 18.38 |
+| dac_span | reported | 5.86 | 5.89 | 5.87 | 5.85 | 5.81 | 5.86, 5.87, 5.88, 5.87, 5.87 |
 
-The schematic trim at tt is `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0` on the circuits of 931cc74. In the CI run the trims reached codes 13 (tt), 28 (ss_hot), 19 (ss_hot_rhigh), 8 (ss_cold) and 2 (ff_cold), with done 973 ns after trim_start at every corner. A trim takes about 7 minutes of wall time a corner alone on the machine. The detector and comparator benches use no extracted netlist (the detector bench takes its bias from the bias block's schematic), so their figures are the same on either netlist.
+In the CI run the trims reached codes 13 (tt), 27 (ss_hot), 19 (ss_hot_rhigh), 8 (ss_cold) and 2 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 13 as well. A trim takes about 7 minutes of wall time a corner alone on the machine. The detector and comparator benches use no extracted netlist (the detector bench takes its bias from the bias block's schematic), so their figures are the same on either netlist.
 
 Mismatch rows from the same CI run:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.31 (tt), 0.43 (ss_hot), 0.34 (ss_hot_rhigh), 0.24 (ss_cold), 0.24 (ff_cold) |
-| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.60 mV, mean -0.05 mV |
+| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.37 (tt), 0.44 (ss_hot), 0.41 (ss_hot_rhigh), 0.32 (ss_cold), 0.32 (ff_cold) |
+| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.56 mV, mean -0.07 mV |
 | comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.48 mV, mean -0.05 mV |
-| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.256 to 0.266 dB |
+| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.259 to 0.269 dB |
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): SIGNOFF PASS in the same CI run, with core_noise_figure 2.92 dB at tt, 3.67 dB at ss_hot, 4.08 dB at ss_hot_rhigh, 2.70 dB at ss_cold and 2.19 dB at ff_cold.
+The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): SIGNOFF PASS in the same CI run, with core_noise_figure 2.92 dB at tt, 3.67 dB at ss_hot, 4.08 dB at ss_hot_rhigh, 2.71 dB at ss_cold and 2.20 dB at ff_cold.
 
 Longer records, each naming its run:
 
-- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, commit 931cc74's circuits): tt 8 seeds 14.59 to 15.33 dB, mean 14.98 dB, sigma 0.29 dB; ss_hot 8 seeds 14.30 to 15.17 dB, mean 14.82 dB, sigma 0.36 dB. Mean less and plus three sigma: 14.12 to 15.83 dB at tt and 13.74 to 15.91 dB at ss_hot, inside 15 ± 2.5 dB. Three ss_hot seeds end at 11111: at ss_hot the top code gives only about 0.4 dB above 15 dB on the nominal core (plot below).
-- doc/trim_cases.rst (`make trim-cases`, tt, extracted core): the plain trim, the low-range start, both re-trims and the en toggle all reach 01101 and 15.03 dB. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV); both stand in signoff/pending.
-- doc/crossings.rst (`make crossings`, extracted core): every binding row that the block benches hold is met at the seven crossings. An earlier run found startup failing at ff, 1.62 V, 85 C, where the core drew 19.6 and 21.5 uA with en low against the startup bench's 10 uA; the slice line drivers' pull-ups are now high-threshold devices, and the core draws 2.1 and 4.0 uA there.
-- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core): largest step 0.266 dB over 20 seeds at tt. It ran on an earlier commit with the same core and older detector sinks and comparator; the CI run's dac_step_mismatch row, the same bench and seeds on 931cc74, gives the same 0.256 to 0.266 dB.
+- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, circuits of d29d81f): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB. Mean less and plus three sigma: 13.68 to 16.21 dB at tt and 13.81 to 15.65 dB at ss_hot, inside 15 ± 2.5 dB but not inside the aim of 15 ± 1 dB. Three ss_hot seeds end at 11111, one of them at 14.47 dB: at ss_hot the top code gives only about 0.4 dB above 15 dB on the nominal core (plot below), so a low-gain sample runs out of code. A device's mismatch draw follows its place in the netlist, so these are other samples than in the earlier record of 931cc74 (tt sigma 0.29 dB, ss_hot 0.36 dB).
+- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, circuits of d29d81f): the plain trim, the low-range start, the re-trim from 11111 and the en toggle reach 01101 and 15.04 dB; the re-trim from 00000 reaches 01100 and 14.85 dB, its bit 0 decided at 0.00 mV. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV); both stand in signoff/pending.
+- doc/crossings.rst (`make crossings`, extracted core, circuits of d29d81f): every binding row that the block benches hold is met at the seven crossings. An earlier run found startup failing at ff, 1.62 V, 85 C, where the core drew 19.6 and 21.5 uA with en low against the startup bench's 10 uA; the slice line drivers' pull-ups are now high-threshold devices, and the core draws 2.1 and 4.0 uA there.
+- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core): largest step 0.266 dB over 20 seeds at tt. It ran on an earlier commit, before the detector sinks, the comparator and the line drivers' pull-ups changed; the CI run's dac_step_mismatch row, the same bench and seeds on d29d81f, gives 0.259 to 0.269 dB.
 
 ![High-range gain against trim code](doc/dac_gain.png)
 
-The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core, commit 931cc74's circuits).
+The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core, circuits of d29d81f).
 
 Failing rows, open cases and unbuilt parts stand in signoff/pending.
 
