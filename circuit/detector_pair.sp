@@ -25,7 +25,7 @@ xmfb vdd gb outb vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 p
 
 * sinks, four units each (8 uA)
 * The follower's transconductance, I/Ut, against the hold cap and the preamplifier's gate sets
-* the detector's time constant: 4 uA gave 26 ns at ss_hot_rhigh, 8 uA gives 21 ns.
+* the detector's time constant: 4 uA gave 26 ns at ss_hot_rhigh, 8 uA gives about 20 ns.
 xmsa outa nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 xmsb outb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 

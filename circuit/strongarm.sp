@@ -32,9 +32,10 @@ xmsb sn ap stail stail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 
 xrsa sp vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
 xrsb sn vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
 
-* No capacitor on these nodes: the first stage isolates the hold caps from the latch's kick,
-* and with 0.4 pF here the stage recovered too slowly from the low range's overdrive at the
-* start of a trim (a 50 kohm and 0.7 pF pole) and sat 0.3 mV further from balance.
+* No capacitor on these nodes: the first stage isolates the hold caps from the latch's kick.
+* With 0.4 pF here (a 50 kohm and 0.7 pF pole) the stage recovered too slowly from the low
+* range's overdrive at the start of a trim, and the decision bench's mean threshold at ss_hot
+* sat 0.3 mV further from zero.
 
 * tail
 xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58
