@@ -2,23 +2,8 @@
 
 .subckt bias vdd vss iref en rng c0 c1 c2 c3 c4 vg2 og0 og1 og2 og3 og4 og5 dg0 dg1 dg2 dg3 dg4 dg5 idet
 
-* reference mirror, self-biased cascode
-* The resistor drop sets the mirror devices' drain voltage near 0.2 V, enough for their 2 uA a finger.
-xrref iref nref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 10 kohm
-xnrefc nref iref nrefm vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
-xnref nrefm nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
-
-* 14 uA sink for the PMOS master, off when en is low
-xnsink nsm nref vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xnsinkc nsc iref nsm vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xnsw pref en nsc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* PMOS master, self-biased cascode at 7 uA a finger
-* The lvt devices keep the master's gate above 0.8 V at ss_cold, which the 14 uA sink needs.
-xrpm pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2 $ 20 kohm
-xpm pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpmc pbias pref pm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpup pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference mirror, PMOS master and detector bias
+xmaster vdd vss iref en pbias pref idet bias_master
 
 * slice replica, 140 uA into one unit common source
 xpr pr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
@@ -26,10 +11,6 @@ xprc vg2 pref pr vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=20 ad=23.2 as=25
 xreps vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xcvg2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32      $ 2 pF
 xvgoff vg2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* detector bias, 32 uA, so that the detector gate bias settles within 1 us of en
-xpi pi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=2 ad=4.785 as=9.57 pd=17.08 ps=34.16
-xpic idet pref pi vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=2 ad=4.785 as=9.57 pd=17.08 ps=34.16
 
 * enable and range inverters
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -107,6 +88,35 @@ xdg5_down dg5 dgs5 vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=96
 + ad=13.92 as=14.21 pd=123.8 ps=126.4
 
 .ends bias
+
+* reference mirror, PMOS master and detector bias
+* A subcircuit of its own, so that the decision-path benches can bias the detectors as the core
+* does without simulating the slice drivers.
+.subckt bias_master vdd vss iref en pbias pref idet
+
+* reference mirror, self-biased cascode
+* The resistor drop sets the mirror devices' drain voltage near 0.2 V, enough for their 2 uA a finger.
+xrref iref nref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 10 kohm
+xnrefc nref iref nrefm vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
+xnref nrefm nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
+
+* 14 uA sink for the PMOS master, off when en is low
+xnsink nsm nref vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xnsinkc nsc iref nsm vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xnsw pref en nsc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS master, self-biased cascode at 7 uA a finger
+* The lvt devices keep the master's gate above 0.8 V at ss_cold, which the 14 uA sink needs.
+xrpm pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2 $ 20 kohm
+xpm pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpmc pbias pref pm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpup pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* detector bias, 32 uA, so that the detector gate bias settles within 1 us of en
+xpi pi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=2 ad=4.785 as=9.57 pd=17.08 ps=34.16
+xpic idet pref pi vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=2 ad=4.785 as=9.57 pd=17.08 ps=34.16
+
+.ends bias_master
 
 * two-input NAND
 .subckt bias_nand2 vdd vss a b y
