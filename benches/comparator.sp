@@ -1,85 +1,82 @@
-comparator offset and decision time
+comparator offset and decision time on the detector outputs
 .include ../circuit/nemtrim.sp
+.include ../circuit/bias.sp
 
-* supply, and the strobe as the controller gives it: one 25 ns high phase of the
-* 20 MHz clock every fourth cycle (E2, E6, E10, ...), through a clock buffer
+* supply and detector bias from the core's bias master
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 200n)
+iiref vdd iref 20u
+rref vdd iref 10meg
+xmaster vdd 0 iref vdd pbias pref idet bias_master
+
+* strobe: the controller's 25 ns high phase of the 20 MHz clock, every 100 ns
+vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 24n 100n)
 rclk clk_src clk_in 50
 xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 
-* gate drive of the two followers. The differential part is first a ramp from -4 mV to
-* +4 mV over 82 strobes (0.1 mV a strobe); the second run alters it to +0.5 mV and then
-* -0.5 mV about the offset that the first one found.
-vcm cm 0 0.92
-vrp p_src cm pulse(-2m 2m 0 16.4u 1n 1 2)
-vrn n_src cm pulse(2m -2m 0 16.4u 1n 1 2)
+* tones, 56 mV peak from 25 ohm on each input
+* The comparator sits on the detector pair's outputs, so its kickback meets the followers, sinks
+* and hold caps with their mismatch. Its offset is the output difference at which it flips, found
+* by searching the tone ratio. probe steps the output tone to -0.5 and +0.5 dB for the slope.
+vprobe probe 0 pwl(0 0 201n 0 202n -0.5 351n -0.5 352n 0.5 501n 0.5 502n 0)
+bta ta 0 v = 0.112 * pow(10, (v(xs) + v(probe)) / 20) * sin(2 * pi * 2.44e9 * time)
+rsa ta ina 50
+rta ina 0 50
+btb tb 0 v = 0.112 * sin(2 * pi * 2.44e9 * time)
+rsb tb inb 50
+rtb inb 0 50
 
-* detector output network as drawn in detector_pair: gate feed and coupling cap, follower,
-* sink and hold cap, so that the kickback meets the same devices and their mismatch
-ibias vdd nb 32u
-xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22
-xrgp p_src gp 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
-xrgn n_src gn 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
-xccp gp 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
-xccn gn 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
-xmfp vdd gp inp 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
-xmfn vdd gn inn 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
-xmsp inp nb 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
-xmsn inn nb 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
-xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
-xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
-xmcb icmp nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xdet vdd 0 idet ina inb vdo vdr icmp detector_pair
+xcmp vdd 0 strobe vdo vdr cmp icmp strongarm
 
-xcmp vdd 0 strobe inp inn out icmp strongarm
+* successive approximation on the tone ratio, as in the decision bench
+* search is set to 0 for the second run, which holds the ratio at the offset and 0.5 mV either side.
+vsearch search 0 1
+vwin win 0 pulse(0 1 612n 1n 1n 9n 100n)
+bsize size 0 v = (time > 600n) * (time < 1400n) * 2 * pow(0.5, floor((time - 600n) / 100n))
+bsar 0 xs i = v(search) * v(win) * v(size) * (v(cmp) > 0.5 * {vdd} ? -1 : 1) * 1n / 10n
+cxs xs 0 1n
+rxs xs 0 1t
 
 .control
-save v(out) v(strobe) v(xcmp.dx) v(xcmp.dy) v(vdd) v(inp) v(inn)
+save v(vdo) v(vdr) v(xs) v(cmp) v(strobe) v(xcmp.dx) v(xcmp.dy) v(vdd)
 
-* find the flip of the ramp
-tran 1n 16.4u 0 0.1n
-let half = 0.5*v(vdd)[0]
-let diff = v(inp) - v(inn)
-* the first strobe, at 20 ns, meets the latch still settling from the operating point,
-* so the ramp is read from the second strobe on
-meas tran start_level find v(out) at=300n
-meas tran flip_time when v(out)=$&half rise=1 td=300n
-if (flip_time eq 0) or (start_level gt half)
-  echo "comparator: no clean flip in the ramp"
+* find the offset
+tran 40p 1.4u
+let diff = v(vdo) - v(vdr)
+meas tran lower avg diff from=300.082n to=350n
+meas tran upper avg diff from=450.082n to=500n
+meas tran at_threshold avg diff from=1350.082n to=1400n
+meas tran common_mode avg v(vdr) from=1350.082n to=1400n
+meas tran threshold_db find v(xs) at=1390n
+if (common_mode eq 0) or (upper eq lower)
+  echo "comparator: measurement failed"
   quit 1
 end
-
-* the strobe that flipped the output, and the comparator's own input there
-let strobe_count = floor((flip_time - 20.5n)/200n)
-let strobe_time = 20.5n + strobe_count*200n
-meas tran flip_input find diff at=$&strobe_time
-let offset = flip_input*1000
+if abs(threshold_db) gt 3.9
+  echo "comparator: offset outside the search range"
+  quit 1
+end
+let offset = at_threshold*1000
 echo "offset_mv = $&offset"
+echo "cm_v = $&common_mode"
 
-* decide 0.5 mV either side of the offset: +0.5 mV until 1 us, then -0.5 mV. The
-* followers pass about 0.8 of the gate drive, so the gate steps are rescaled by the
-* follower gain read from the ramp.
-meas tran diff_start find diff at=300n
-meas tran diff_end find diff at=16.3u
-let gain = (diff_end - diff_start)/(8m*(16.3u - 300n)/16.4u)
-let gate_offset = (-4m + 8m*strobe_time/16.4u)
-let gate_step = 0.5m/gain
-let p_hi = (gate_offset + gate_step)*0.5
-let p_lo = (gate_offset - gate_step)*0.5
-let n_hi = -p_hi
-let n_lo = -p_lo
-alter @vrp[pulse] = [ $&p_hi $&p_lo 1u 1n 1n 1 2 ]
-alter @vrn[pulse] = [ $&n_hi $&n_lo 1u 1n 1n 1 2 ]
-tran 0.1n 2u
+* decide 0.5 mV either side of the offset: above it until 651 ns, below it after
+let step_db = 0.5m/(upper - lower)
+let p_hi = threshold_db + step_db
+let p_lo = threshold_db - step_db
+alter vsearch dc = 0
+alter @vprobe[pwl] = [ 0 $&p_hi 651n $&p_hi 652n $&p_lo ]
+tran 40p 850n
+
 * a new plot: the threshold is taken again from this run's supply
 let half = 0.5*v(vdd)[0]
-* the first strobe after 0.6 us decides +0.5 mV, the first after 1.4 us -0.5 mV
-meas tran rise_strobe when v(strobe)=$&half rise=1 td=0.6u
-meas tran rise_decision when v(xcmp.dy)=$&half rise=1 td=0.6u
-meas tran fall_strobe when v(strobe)=$&half rise=1 td=1.4u
-meas tran fall_decision when v(xcmp.dx)=$&half rise=1 td=1.4u
-meas tran out_high find v(out) at=0.9u
-meas tran out_low find v(out) at=1.9u
+* the strobe at 600 ns decides +0.5 mV, the one at 800 ns -0.5 mV
+meas tran rise_strobe when v(strobe)=$&half rise=1 td=590n
+meas tran rise_decision when v(xcmp.dy)=$&half rise=1 td=590n
+meas tran fall_strobe when v(strobe)=$&half rise=1 td=790n
+meas tran fall_decision when v(xcmp.dx)=$&half rise=1 td=790n
+meas tran out_high find v(cmp) at=690n
+meas tran out_low find v(cmp) at=849n
 if (rise_decision eq 0) or (fall_decision eq 0) or (out_high lt half) or (out_low gt half)
   echo "comparator: wrong decision at 0.5 mV"
   quit 1
