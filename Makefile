@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch flow flow-plot signoff clean
 
 all: rtl layout extract
 
@@ -58,6 +58,12 @@ noise-breakdown: all
 
 dac-mismatch: all
 	python3 tools/dac_mismatch.py
+
+flow:
+	bash flow/run.sh
+
+flow-plot:
+	$(PYTHON_EXE) tools/plot_controller.py build/flow/results/sky130hd/sar_controller/base/6_final.gds doc/sar_controller.png
 
 signoff: all
 	signoff run signoff/nemtrim.toml
