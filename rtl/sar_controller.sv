@@ -20,6 +20,7 @@ module sar_controller (
 
     logic       reset_meta, reset_sync_n;
     logic       en_seen, en_meta, en_sync;
+    logic       en_held;
     logic       start_seen;
     logic       busy;
     logic       finishing;
@@ -76,6 +77,20 @@ module sar_controller (
 
     assign start = en_sync && trim_start && !start_seen && !busy;
 
+    // Keep en through the trim for the commit
+    // busy falls only at the third rising edge after en does, too late for a low that starts
+    // after E16, so bit 0 is committed only if en_seen was high at every rising edge from E0 to
+    // the bit-0 strobe at E18. A low that starts after E18 finds every decision taken, and the
+    // trim completes.
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            en_held <= 1'b0;
+        else if (start)
+            en_held <= en_seen;
+        else if (!en_seen)
+            en_held <= 1'b0;
+    end
+
     // Sequence the trim on rising edges
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -123,7 +138,7 @@ module sar_controller (
                         trial[bit_index] <= 1'b0;
                     if (bit_index != 3'd0) begin
                         trial[bit_index - 3'd1] <= 1'b1;
-                    end else begin
+                    end else if (en_held) begin
                         code      <= {trial[4:1], !cmp};
                         done_flag <= 1'b1;
                     end

@@ -7,6 +7,7 @@ module sar_controller_tb;
 
     logic       clk = 1'b0;
     logic       clk_running = 1'b1;
+    logic       clk_hold_high = 1'b0;
     logic       done_sampled;
     logic       rst_n = 1'b1;
     logic       en = 1'b0;
@@ -30,6 +31,8 @@ module sar_controller_tb;
     int         abort_edges[] = '{1, 4, 7, 10, 13, 15};
     int         goal;
     int         phase;
+    int         half;
+    int         stopped;
 
     sar_controller dut (
         .clk        (clk),
@@ -45,8 +48,8 @@ module sar_controller_tb;
         .strobe_en  (strobe_en)
     );
 
-    // The clock can be stopped low, as a microcontroller gates it in sleep
-    always #(PERIOD / 2) if (clk_running || clk) clk = ~clk;
+    // The clock can be stopped low, as a microcontroller gates it in sleep, or held high
+    always #(PERIOD / 2) if (clk_running || (clk && !clk_hold_high)) clk = ~clk;
 
     // A user's flop on done, clocked on rising edges
     always @(posedge clk) done_sampled <= done;
@@ -144,6 +147,14 @@ module sar_controller_tb;
               $sformatf("%s: dac back to code 22, done low", label));
     endtask
 
+    // Check, four edges on, that a trim towards code 3 completed
+    task automatic expect_completed(input string label);
+        repeat (4) @(posedge clk);
+        #1;
+        check(dac == 5'd3 && code == 5'd3 && done == 1'b1 && rng == range,
+              $sformatf("%s: trim completed, code 3 and done high", label));
+    endtask
+
     // Watch for a trim that should not start
     task automatic expect_idle(input int periods, input logic [4:0] held_code, input logic held_done,
                                input string label);
@@ -197,8 +208,6 @@ module sar_controller_tb;
 
         // Abort with en at each bit of the search
         run_trim(22, "trim before aborts");
-        // en takes three rising edges to clear the sequencer, so E15 is the last edge that
-        // still aborts before bit 0 lands at E18.5.
         foreach (abort_edges[k]) begin
             start_trim_until(abort_edges[k]);
             #7 en = 1'b0;
@@ -228,6 +237,42 @@ module sar_controller_tb;
         expect_aborted("en low with clk stopped");
         expect_idle(30, 5'd22, 1'b0, "en low with clk stopped: the old trim does not resume");
         run_trim(22, "trim after a stopped clock");
+
+        // Drop en at every half period from E0 to E19
+        // A low that starts before the bit-0 strobe at E18 aborts the trim, and a later one
+        // finds it complete. The stopped clock keeps the level it has after the edge.
+        for (half = 0; half <= 38; half++) begin
+            for (stopped = 0; stopped < 2; stopped++) begin
+                string label;
+                label = $sformatf("en low at E%0d + 5 ns", half / 2);
+                if (half % 2)
+                    label = $sformatf("en low at E%0d.5 + 5 ns", half / 2);
+                label = {label, stopped ? ", clk stopped" : ", clk running"};
+                start_trim_until(half / 2);
+                if (half % 2)
+                    @(negedge clk);
+                #5;
+                if (stopped) begin
+                    clk_hold_high = clk;
+                    clk_running = 1'b0;
+                    #100 en = 1'b0;
+                    #200 en = 1'b1;
+                    #100 clk_running = 1'b1;
+                    clk_hold_high = 1'b0;
+                end else begin
+                    en = 1'b0;
+                    #10 en = 1'b1;
+                end
+                if (half < 36) begin
+                    expect_aborted(label);
+                    expect_idle(20, 5'd22, 1'b0, $sformatf("%s: no restart", label));
+                end else begin
+                    expect_completed(label);
+                    expect_idle(20, 5'd3, 1'b1, $sformatf("%s: no restart", label));
+                end
+                run_trim(22, $sformatf("trim after %s", label));
+            end
+        end
 
         // Release en at each clock phase
         for (phase = 0; phase < 50; phase += 5) begin
