@@ -295,7 +295,8 @@ module sar_controller_tb;
         #1 trim_start = 1'b0;
         repeat (2) @(posedge clk);
         #1 trim_start = 1'b1;
-        wait (done);
+        for (int edges = 0; edges < 40 && !done; edges++)
+            @(negedge clk);
         #1;
         check(code == 5'd4 && done_time - start_time > 974.0 && done_time - start_time < 977.0,
               "trim_start rising during a trim is ignored");
