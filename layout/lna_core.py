@@ -104,6 +104,11 @@ POWER = ("vdd", "vss")
 # RF nets run in their own columns at the left, next to stage 1 and its MIMs
 RF_NETS = ["gate", "s1", "g1", "d1", "g2", "d2", "out"]
 
+# Bias nets whose columns sit next to the supply columns
+# In alphabetical order the master's gates ran beside rngb and ogs4, whose swings kicked the
+# detector bias by 2 mV at every range and code change.
+QUIET_NETS = ["pbias", "pref", "pgate", "vb1", "source", "vg2", "nref", "iref", "idet"]
+
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -620,7 +625,8 @@ def main(path):
     for nets in channels:
         for net in nets:
             appearances[net] = appearances.get(net, 0) + 1
-    spine_nets = ["vss", "vdd"] + [net for net in PORTS if net not in POWER]
+    quiet = [net for net in QUIET_NETS if net in PORTS or appearances.get(net, 0) > 1]
+    spine_nets = ["vss", "vdd"] + quiet + [net for net in PORTS if net not in POWER and net not in quiet]
     spine_nets += sorted(net for net, seen in appearances.items() if seen > 1 and net not in spine_nets)
 
     # Stack rows and channels
