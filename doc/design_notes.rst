@@ -261,17 +261,38 @@ Comparator slow out of the low range
    place of 0.34 and 0.48 dB, with the mean threshold at -0.33 mV in place of -0.60 mV at
    ss_hot. The comparator's decision at 0.5 mV takes 5.0 ns at ss_cold in place of 2.0 ns.
 
-Reference detector kicked by a step on the output detector (open)
+Reference detector moved by range and code changes
    ``make trim-cases`` at tt: the trim started in the low range and the re-trim after a trim
    without the reference tone reach the plain trim's code, but the reference detector moves 1.15
-   and 0.91 mV between the bit-4 and bit-0 strobes, against the 0.4 mV of detector_drift. A step
-   test of the detector pair alone (tone on the output side from -12 dB to 0 dB, tt, nominal)
-   kicks vdr by 0.74 mV 20 ns after the step and 0.08 mV after 100 ns with the comparator on the
-   hold caps, and by at most 0.14 mV without it; 10 pF on the detectors' shared gate-bias node
-   changes nothing. The kick therefore comes through the preamplifier's input pair, whose
-   common source follows the step. In the re-trim case the reference detector's own tone returns
-   200 ns before the re-trim, and that detector is still settling at the bit-4 strobe; its
-   large-step settling has not been measured on its own yet. Not mended yet.
+   and 0.91 mV between the bit-4 and bit-0 strobes, against the 0.4 mV of detector_drift. The
+   traces of the plain trim show the same move at every code change (vdr 1.1 mV down 100 ns after
+   the bit-4 decision, back within about 200 ns), so the first suspect, the comparator's input
+   pair, was only part of it. A test deck with both detector tones held equal and the amplifier
+   quiet (extracted core, tt, nominal) moved vdo and vdr together by 1.0 mV at a range change
+   and by -1.0 mV at a code change, with idet kicked by 2.2 mV. The core's schematic moved them
+   by 0.02 mV, so the coupling was in the drawing (the drawn core's note on bias columns below).
+   With the bias columns moved, ``make trim-cases`` passes every case: the reference detector
+   moves 0.34 mV in the low-range start and 0.24 mV in the re-trim from 00000.
+
+Controller
+----------
+
+en low late in a trim committed the code
+   An en low that began between E16 and E18 reached en_sync only at E18 or later, so the E18
+   strobe still ran and E18.5 copied the trial register to code and raised done from decisions
+   taken while the amplifier powered down. The new sweep of the directed testbench and the sar
+   bench (en dropped at every half period from E0 to E19) failed for drops from E16 to E17.5.
+   A flop (en_held) now takes the en catch flop at E0 and clears at any later rising edge that
+   finds it low, and E18.5 commits only while it is high. A low that starts after the bit-0
+   strobe at E18 finds all five decisions taken and lets the trim complete.
+
+Flow clock read as picoseconds
+   The stock flow reads the SDC's clock period for ABC and takes it as picoseconds, so 50 ns
+   would have been 50 ps. The configuration sets ABC_CLOCK_PERIOD_IN_PS to 50000.
+
+Flow slack read as zero
+   sta::worst_slack_cmd returns seconds, which printed as 0.0000 ns. The timing script uses
+   sta::worst_slack -max and -min.
 
 Drawn core
 ----------
@@ -313,6 +334,16 @@ Supply current with en low at ff, 85 C
    pfet_01v8_hvt, drawn with the kit's high-threshold implant: 2.1 and 4.0 uA with en low at
    those crossings (startup bench), and the noise figure, match and DAC steps at the five corners
    move by less than 0.01 dB.
+
+Bias columns beside switching lines
+   In the spine at the core's right edge the columns were in alphabetical order, which put the
+   PMOS master's gates next to rngb (4.8 fF to pref) and ogs4 (3.9 fF to pbias). Each range or
+   code change kicked the master, and with it the detector bias current, so both detectors moved
+   by about 1 mV and recovered in about 200 ns (see the trim loop's note on the reference
+   detector). The bias nets (pbias, pref, pgate, vb1, source, vg2, nref, iref, idet) now take the
+   columns next to the supply columns. Their signed coupling to the lines that switch at a range
+   change is 0.6 to 0.9 fF, and the same test deck moves the detectors by 0.06 mV at a range
+   change and 0.08 mV at a code change. DRC, LVS and the planted layout fault pass.
 
 Magic counts part of every MIM twice
    Magic adds about 0.09 fF/um² of met3 to met4 capacitance in parallel with each MIM, which the
@@ -358,3 +389,17 @@ Extracted trim too slow
 Headroom probes lost on the extracted core
    The compression and trim-level benches read vds and vdsat by schematic device names, which
    extraction renumbers. They now find the devices by the nets they join (nemtrim/headroom.py).
+
+Shortened decision search on unsettled steps
+   Strobing the decision bench every 100 ns in place of every 200 ns, with each search step still
+   applied 30 to 50 ns after its strobe, left only 50 ns for the detectors to settle before the
+   next decision. The threshold moved by up to 0.08 dB against the 200 ns search at ss_cold (same
+   netlist and seed). The step is now applied 12 to 22 ns after the strobe, once the comparator
+   has decided, and the two searches agree within 0.03 dB at tt, ss_hot_rhigh and ss_cold.
+
+Comparator bench on a copy of the detector's output network
+   The comparator bench drove the comparator through a hand copy of the detector's gate feed,
+   follower, sink and hold cap, so its draws and any later change to detector_pair.sp missed it.
+   It now drives the real detector pair with the two tones and searches their ratio, and the
+   offset is the detector output difference at which the comparator flips.
+
