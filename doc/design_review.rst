@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
 specification later found two cases in the controller's pin behaviour (findings 8 and 9). The
 first whole circuit was then read as netlists and traces and run with mismatch on, which gave
-findings 10 to 14. The table keeps each finding with its failing case, its severity, the fix and
+findings 10 to 14. A review of the plan for the drawn core, the model and the controller's
+sign-off gave findings 15 to 19. The table keeps each finding with its failing case, its severity, the fix and
 the run that covers it. Results name the run that produced them, and come from the extracted
 core unless the result says otherwise.
 
@@ -138,3 +139,51 @@ core unless the result says otherwise.
      - tests/test_trim_image.py, which runs the bench without the image
      - The bench exits 1 with "the controller image ... is missing" and writes no deck (pytest in
        CI).
+   * - 15
+     - CI over budget: five extracted trims, the model's 85 sampled runs, a model fault on a
+       sampled row and the rest came to 266 to 306 CPU minutes against 240 on 8 cores.
+     - serious
+     - The startup bench stays free of RF and the trim bench prints the detectors' drift instead.
+       The decision, detector and comparator benches take their bias from the bias master alone
+       (the slice drivers draw nothing from it) and start settled; the decision search strobes
+       every 100 ns. A model run takes at most about 20 s, and the model fault acts on a nominal
+       row.
+     - CI wall time, recorded with each CI run in the README
+     - CI_15
+   * - 16
+     - Stage noise backed out of the flat extracted core would make nf_error_db zero by
+       construction, and the model's decks and the trim deck draw different devices, so a perfect
+       model differs by about 1.4 sigma a seed.
+     - serious
+     - The model takes stage noise from the stage subcircuits with the extracted port capacitance,
+       and is compared with ``make trim-mismatch`` by mean and sigma.
+     - model bench (model_noise_agreement, model_trim_spread); ``make model-compare``
+       (doc/model_compare.rst)
+     - CI_16
+   * - 17
+     - At an in-circuit slope of 1.6 mV/dB the block sigmas alone give 1.06 dB of post-trim sigma,
+       3.2 dB at three sigma.
+     - serious
+     - The decision path's sigma over its in-circuit slope is held at 0.5 dB at every corner.
+     - decision bench (decision_offset, 8 seeds at each corner); ``make trim-mismatch``
+     - CI_17
+   * - 18
+     - The seed-by-seed thresholds were stated in an order that made them contradict the codes
+       reached.
+     - moderate
+     - Thresholds read again at every strobe: the trim bench logs vdo, vdr and their difference
+       before each strobe.
+     - trim bench log (strobe lines), doc/trim_mismatch.rst
+     - doc/trim_mismatch.rst lists each sample's detector levels before every strobe beside the
+       code reached.
+   * - 19
+     - An en low that starts between E16 and E18.5 reached en_sync only at E18 or later, so the
+       code was committed and done raised from decisions taken while the amplifier powered down.
+     - serious
+     - A flop (en_held) takes the en catch flop at E0 and clears at any later rising edge that
+       finds it low. E18.5 commits only while it is high.
+     - tb/sar_bench.sv (row logic_bench) and the directed testbench (``make test-sar``), each
+       dropping en at every half period from E0 to E19 with clk running and stopped
+     - Before the fix, drops from E16 to E17.5 failed 16 checks of the directed testbench and 24
+       of the sar bench. After it: CI_19
+

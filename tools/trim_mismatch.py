@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit trim with mismatch at tt and ss_hot, recorded in doc/trim_mismatch.rst."""
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -15,6 +16,7 @@ CORNERS = ("tt", "ss_hot")
 SAMPLES = 8
 FIGURES = ("code", "s21_high_db", "gain_step_db", "done_ns", "drift_mv", "vdo_move_mv")
 NETLIST = "schematic" if "--schematic" in sys.argv else "extracted core"
+JOBS = os.environ.get("TRIM_JOBS", "8")
 
 
 def read_sample(folder):
@@ -45,7 +47,7 @@ def corner_rows(corner):
 
 def main():
     command = ["signoff", "sim", "signoff/nemtrim.toml", "trim", "--corner", ",".join(CORNERS),
-               "--samples", str(SAMPLES), "-j", "8", "--out", str(OUT.relative_to(ROOT))]
+               "--samples", str(SAMPLES), "-j", JOBS, "--out", str(OUT.relative_to(ROOT))]
     if NETLIST == "schematic":
         command.append("--schematic")
     print("running", " ".join(command), flush=True)

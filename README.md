@@ -2,7 +2,7 @@
 
 nemtrim is the 2.4 GHz receive front end of a wireless microcontroller, designed at transistor level on SKY130. A two-stage low-noise amplifier takes the 50 ohm antenna port and drives the mixer's matched 50 ohm input, in a high and a low gain range 12 dB apart. An on-chip trim compares the output envelope with a reference tone and sets how many unit slices of the second stage conduct, so that the high-range gain lands at 15 dB within 1 dB at every corner.
 
-Every block is transistors. The core (both gain stages, the steering pair, the bias mirror and the slice drivers) is drawn by layout/lna_core.py and simulated from its extraction, and the detectors, comparator and controller bridge are simulated from their schematics. The model, the controller's flow and datasheet and some planted faults do not exist yet. signoff/pending lists every open item.
+Every block is transistors. The core (both gain stages, the steering pair, the bias mirror and the slice drivers) is drawn by layout/lna_core.py and simulated from its extraction, and the detectors, comparator and controller bridge are simulated from their schematics. The controller is SystemVerilog, checked by a self-checking Icarus bench and placed and routed by the stock OpenROAD flow. A Python model (nemtrim/model.py) gives gain against code, noise by the Friis cascade and the post-trim spread from block runs at each corner and sample. doc/datasheet.rst is the user guide with every figure and its source. signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -110,7 +110,7 @@ Failing rows, open cases and unbuilt parts stand in signoff/pending.
 
 ## Running it
 
-You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with the packages in requirements.txt, SKY130A under $PDK_ROOT, and signoff, the project's sign-off tool. The last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11 with the packages in requirements.txt, SKY130A under $PDK_ROOT, Magic, Netgen and KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, and signoff, the project's sign-off tool. The last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off.
 
 Run the main job, the whole circuit trimming itself at the typical corner on the extracted core (about 7 minutes):
 
@@ -124,7 +124,7 @@ Pass the tests (pytest on the measurement code, then the controller testbench):
 
     make test
 
-`signoff run signoff/lna_core.toml` checks the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the core's noise figure at the five corners and the planted layout fault. `signoff run signoff/nemtrim.toml` runs every bench at every corner on the extracted core, the mismatch runs and the planted DAC fault, as CI does (.ci/run). It ends in SIGNOFF OPEN: every row that fails stands in signoff/pending.
+`signoff run signoff/lna_core.toml` checks the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the core's noise figure at the five corners and the planted layout fault. `signoff run signoff/nemtrim.toml` runs every bench at every corner on the extracted core, the mismatch runs, the model, the controller's bench and flow, and the planted DAC, model and controller faults, as CI does (.ci/run). It ends in SIGNOFF OPEN while any row that fails stands in signoff/pending.
 
 These targets run longer records outside CI and write them into doc/:
 
@@ -137,6 +137,10 @@ These targets run longer records outside CI and write them into doc/:
 | `make trim-cases` | doc/trim_cases.rst | The whole-circuit cases at tt |
 | `make layout-plot` | doc/lna_core.png | The drawn core from its GDS |
 | `make plots` | doc/dac_gain.png | Gain against code at the five corners |
+| `make datasheet-plots` | doc/datasheet_*.png | The datasheet's S-parameter, noise, compression, trim and mismatch plots |
+| `make model-compare` | doc/model_compare.rst | The model bench with the trim-mismatch seeds at tt and ss_hot, set beside the transistor runs |
+| `make flow` | build/flow | The stock OpenROAD flow on the controller (the flow bench runs it too) |
+| `make flow-plot` | doc/sar_controller.png | The routed controller from its GDS |
 
 ## Layout of the project
 
@@ -145,9 +149,10 @@ These targets run longer records outside CI and write them into doc/:
 | circuit/ | One hand-written SPICE subcircuit a block; nemtrim.sp is the top level |
 | layout/ | The klayout.db script that draws lna_core |
 | rtl/ | The trim controller and its co-simulation wrapper (SystemVerilog) |
-| tb/ | The controller's directed Icarus testbench |
+| tb/ | The controller's directed Icarus testbench and its self-checking bench around a model of the analog path |
+| flow/ | The stock OpenROAD flow's configuration, constraints and scripts for the controller |
 | benches/ | ngspice decks, one a bench |
-| nemtrim/ | Measurement code (S-parameters, noise figure, compression, worst corner, headroom devices, finger merge) and the trim bench command |
+| nemtrim/ | Measurement code (S-parameters, noise figure, compression, worst corner, headroom devices, finger merge), the model, and the trim, model, sar and flow bench commands |
 | tools/ | Scripts behind the make targets that record runs and plots |
 | tests/ | pytest cases, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked rows and the pending list |
