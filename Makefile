@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch flow flow-plot signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch datasheet-plots flow flow-plot signoff clean
 
 all: rtl layout extract
 
@@ -52,6 +52,9 @@ crossings: all
 
 plots: all
 	python3 tools/plot_dac.py
+
+datasheet-plots: all
+	python3 tools/plot_datasheet.py
 
 noise-breakdown: all
 	python3 tools/noise_breakdown.py
