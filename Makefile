@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch model-compare signoff clean
 
 all: rtl layout extract
 
@@ -58,6 +58,9 @@ noise-breakdown: all
 
 dac-mismatch: all
 	python3 tools/dac_mismatch.py
+
+model-compare: all
+	python3 tools/model_compare.py
 
 signoff: all
 	signoff run signoff/nemtrim.toml
