@@ -160,3 +160,33 @@ def test_port_capacitors_go_to_their_stages(cases):
 def test_netlist_without_the_core_fails():
     with pytest.raises(spice.SpiceOutputError):
         model_bench.extracted_capacitors("* empty\n.subckt other a b\n.ends other\n")
+
+
+@pytest.mark.parametrize("blocks, decision", [("model_blocks_garbled.log", "model_decision.log"),
+                                               ("model_blocks.log", "model_decision_negative_slope.log"),
+                                               ("model_blocks_truncated.log", "model_decision.log")])
+def test_bench_exits_non_zero_on_a_bad_block_result(cases, tmp_path, monkeypatch, capsys, blocks, decision):
+    print(f"the bench refuses {blocks} with {decision}")
+    logs = {"model_blocks.sp": (cases / blocks).read_text(), "model_decision.sp": (cases / decision).read_text()}
+    monkeypatch.setattr(model_bench.spice, "run", lambda deck, folder: logs[deck.name])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "model_extracted.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert model_bench.main() == 1
+    assert "post_trim_gain_db" not in capsys.readouterr().out
+
+
+def test_bench_prints_its_figures_from_good_block_results(cases, tmp_path, monkeypatch, capsys):
+    logs = {"model_blocks.sp": (cases / "model_blocks.log").read_text(),
+            "model_decision.sp": (cases / "model_decision.log").read_text()}
+    monkeypatch.setattr(model_bench.spice, "run", lambda deck, folder: logs[deck.name])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "model_extracted.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert model_bench.main() == 0
+    printed = spice.read_figures(capsys.readouterr().out, ["nf_error_db", "post_trim_gain_db", "code_reached"])
+    assert printed["code_reached"] == 11
+    assert printed["post_trim_gain_db"] == pytest.approx(14.897, abs=1e-3)
+    assert printed["nf_error_db"] == pytest.approx(0.1725, abs=1e-3)
