@@ -387,6 +387,9 @@ def report(parameters):
     amplifier = parameters["amplifier"]
     code, gain = model.post_trim(amplifier, parameters["threshold_db"])
     model_nf = amplifier.nf_db()
+
+    # Print the noise figure error as a magnitude, because its row holds only a maximum. The
+    # signed difference (model less amplifier) goes beside it.
     return [
         ("stage1_available_gain_db", amplifier.stage1.gain_db),
         ("stage1_nf_db", amplifier.stage1.nf_db),
