@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch datasheet-plots flow flow-plot signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch datasheet-plots model-compare flow flow-plot signoff clean
 
 all: rtl layout extract
 
@@ -61,6 +61,9 @@ noise-breakdown: all
 
 dac-mismatch: all
 	python3 tools/dac_mismatch.py
+
+model-compare: all
+	python3 tools/model_compare.py
 
 flow:
 	bash flow/run.sh
