@@ -334,6 +334,9 @@ def trim_plot():
     save(figure, DOC / "datasheet_trim.png")
 
 
+MISMATCH_CORNERS = ("tt", "ss_hot")
+
+
 def list_rows(lines):
     """Rows of an RST list table, each a list of its cells."""
     rows = []
@@ -345,8 +348,8 @@ def list_rows(lines):
     return rows
 
 
-def mismatch_record(path):
-    """The recorded command and each corner's S21 high of every seed, from the list tables."""
+def mismatch_record(path, column):
+    """The recorded command and each corner's figure in column for every seed, from the list tables."""
     if not path.is_file():
         raise PlotError(f"{path.relative_to(ROOT)} is missing")
     text = path.read_text()
@@ -355,7 +358,7 @@ def mismatch_record(path):
     if not samples:
         raise PlotError(f"{path.relative_to(ROOT)} names no run")
 
-    # Split the record at its corner headings
+    # Split the record at its headings and read the corners' tables
     lines = text.splitlines()
     headings = [number for number in range(len(lines) - 1)
                 if lines[number].strip() and re.fullmatch(r"-+", lines[number + 1])
@@ -363,16 +366,18 @@ def mismatch_record(path):
     gains = {}
     for first, following in zip(headings, headings[1:] + [len(lines)]):
         corner = lines[first].strip()
+        if corner not in MISMATCH_CORNERS:
+            continue
         rows = list_rows(lines[first + 2:following])
-        if not rows or "Seed" not in rows[0] or "S21 high (dB)" not in rows[0]:
-            raise PlotError(f"{path.relative_to(ROOT)}: the {corner} table has no seed or S21 column")
+        if not rows or "Seed" not in rows[0] or column not in rows[0]:
+            raise PlotError(f"{path.relative_to(ROOT)}: the {corner} table has no seed or {column} column")
         header = rows[0]
         try:
-            gains[corner] = [(int(row[0]), float(row[header.index("S21 high (dB)")])) for row in rows[1:]
+            gains[corner] = [(int(row[0]), float(row[header.index(column)])) for row in rows[1:]
                              if len(row) == len(header)]
         except ValueError:
             raise PlotError(f"{path.relative_to(ROOT)}: a {corner} row is garbled") from None
-    for corner in ("tt", "ss_hot"):
+    for corner in MISMATCH_CORNERS:
         seeds = [seed for seed, _ in gains.get(corner, [])]
         if seeds != list(range(1, int(samples.group(1)) + 1)):
             raise PlotError(f"{path.relative_to(ROOT)}: complete {corner} samples for seeds {seeds}, "
@@ -381,26 +386,27 @@ def mismatch_record(path):
 
 
 def mismatch_plot():
-    # Stop when a model record exists, because this script cannot read its samples yet
-    if (DOC / "model_compare.rst").is_file():
-        raise PlotError("doc/model_compare.rst exists, but the mismatch plot has no reader for the model's samples")
-    run, gains = mismatch_record(DOC / "trim_mismatch.rst")
-    print(f"mismatch gains from the record of {run} (transistors)", flush=True)
+    transistor_run, transistors = mismatch_record(DOC / "trim_mismatch.rst", "S21 high (dB)")
+    model_run, models = mismatch_record(DOC / "model_compare.rst", "Post-trim gain (dB)")
+    print(f"mismatch gains from the record of {transistor_run} (transistors)", flush=True)
+    print(f"model gains from the record of {model_run} (model)", flush=True)
     figure, axes = plt.subplots(figsize=(6, 3.8))
     axes.axhspan(14, 16, color="0.88", zorder=0, label="15 ± 1 dB")
     for limit in (12.5, 17.5):
         axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1,
                      label="12.5 and 17.5 dB" if limit == 12.5 else None)
-    for offset, (corner, colour) in zip((-0.12, 0.12), (("tt", "tab:blue"), ("ss_hot", "tab:orange"))):
-        seeds, values = np.array(gains[corner]).T
-        axes.plot(seeds + offset, values, "o", color=colour, label=f"{corner}, transistors")
-        print(f"  {corner}: {values.min():.2f} to {values.max():.2f} dB over {values.size} seeds, "
-              f"mean {values.mean():.2f} dB, sigma {values.std(ddof=1):.2f} dB", flush=True)
-    axes.set_xticks(range(1, len(gains["tt"]) + 1))
+    for offset, (corner, colour) in zip((-0.15, 0.15), (("tt", "tab:blue"), ("ss_hot", "tab:orange"))):
+        for shift, (source, gains, marker) in zip((-0.05, 0.05), (("transistors", transistors, "o"),
+                                                                 ("model", models, "x"))):
+            seeds, values = np.array(gains[corner]).T
+            axes.plot(seeds + offset + shift, values, marker, color=colour, label=f"{corner}, {source}")
+            print(f"  {corner}, {source}: {values.min():.2f} to {values.max():.2f} dB over {values.size} seeds, "
+                  f"mean {values.mean():.2f} dB, sigma {values.std(ddof=1):.2f} dB", flush=True)
+    axes.set_xticks(range(1, len(transistors["tt"]) + 1))
     axes.set_ylim(12, 18)
-    axes.set_xlabel("mismatch seed")
-    axes.set_ylabel("post-trim high-range S21 (dB)")
-    axes.set_title("Post-trim gain under mismatch, trim bench, transistors only", fontsize=11)
+    axes.set_xlabel("mismatch seed (the model's draws are not the trim's)")
+    axes.set_ylabel("post-trim high-range gain (dB)")
+    axes.set_title("Post-trim gain under mismatch: trim bench and model", fontsize=11)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, ncol=2, loc="lower center")
     figure.tight_layout()
@@ -420,13 +426,21 @@ PLOTS = [
 def main():
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
 
+    # Plots named on the command line, or all of them
+    chosen = [(plot, names) for plot, names in PLOTS if len(sys.argv) < 2 or plot.__name__ in sys.argv[1:]]
+    unknown = set(sys.argv[1:]) - {plot.__name__ for plot, _ in PLOTS}
+    if unknown:
+        print(f"error: no plot named {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
+    needed = {name for _, names in chosen for name in names}
+
     # Run the benches, two at a time in a fixed order
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        codes = dict(pool.map(simulate, RUNS))
+        codes = dict(pool.map(simulate, [run for run in RUNS if run[0] in needed]))
 
     # Plot each figure whose runs all finished
     failures = [f"{name}: signoff sim exited {code}, see {OUT / name}.log" for name, code in codes.items() if code]
-    for plot, names in PLOTS:
+    for plot, names in chosen:
         broken = [name for name in names if codes[name]]
         if broken:
             failures.append(f"{plot.__name__} not drawn: {', '.join(broken)} failed")
