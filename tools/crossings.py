@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block benches at the crossings of process, supply, temperature and passives, recorded in doc/crossings.rst."""
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -61,7 +62,7 @@ def main():
     corners = ",".join(name for name, *_ in CROSSINGS)
     out = FOLDER / "run"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corners,
-               "--samples", "0", "-j", "8", "--out", str(out.relative_to(ROOT))]
+               "--samples", "0", "-j", os.environ.get("CROSSINGS_JOBS", "8"), "--out", str(out.relative_to(ROOT))]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
