@@ -18,9 +18,10 @@ rclk clk_src clk_in 50
 xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 
 * tones, 56 mV peak from 25 ohm on each input
-* The output tone is scaled by xs + probe in dB. probe steps it to 0, -0.5 and +0.5 dB for the
-* slope, and xs is the search that follows.
-vprobe probe 0 pwl(0 0 201n 0 202n -0.5 351n -0.5 352n 0.5 501n 0.5 502n 0)
+* The output tone is scaled by xs + probe in dB. probe holds it at -0.5 dB from the start, at
+* +0.5 dB from 203 ns for the slope and at 0 dB from 353 ns, each held for 150 ns, and xs is the
+* search that follows. Probes held 100 ns read the slope 5% low at tt.
+vprobe probe 0 pwl(0 -0.5 202n -0.5 203n 0.5 352n 0.5 353n 0)
 bta ta 0 v = 0.112 * pow(10, (v(xs) + v(probe)) / 20) * sin(2 * pi * 2.44e9 * time)
 rsa ta ina 50
 rta ina 0 50
@@ -33,13 +34,13 @@ xdet vdd 0 idet ina inb vdo vdr icmp detector_pair
 xcmp vdd 0 strobe vdo vdr cmp icmp strongarm
 
 * successive approximation on the tone ratio
-* Each of the eight strobes from 600 ns decides one step, 2 dB first and halving, applied in a
+* Each of the eight strobes from 500 ns decides one step, 2 dB first and halving, applied in a
 * 10 ns window 12 ns after the strobe rises. A high comparator output (output tone the larger)
 * lowers xs. The step is taken as soon as the decision is out, so that it settles for 78 ns
 * before the next strobe: a step taken 30 ns after the strobe moved the threshold by up to
 * 0.08 dB at ss_cold.
-vwin win 0 pulse(0 1 612n 1n 1n 9n 100n)
-bsize size 0 v = (time > 600n) * (time < 1400n) * 2 * pow(0.5, floor((time - 600n) / 100n))
+vwin win 0 pulse(0 1 512n 1n 1n 9n 100n)
+bsize size 0 v = (time > 500n) * (time < 1300n) * 2 * pow(0.5, floor((time - 500n) / 100n))
 bsar 0 xs i = v(win) * v(size) * (v(cmp) > 0.5 * {vdd} ? -1 : 1) * 1n / 10n
 cxs xs 0 1n
 rxs xs 0 1t
@@ -47,17 +48,18 @@ rxs xs 0 1t
 .control
 save v(vdo) v(vdr) v(xs) v(cmp)
 
-* 40 ps steps, ten a period: the detector levels move by 0.15% against 25 ps
-tran 40p 1.4u
+* 50 ps steps, eight a period: against 40 ps the thresholds moved at most one search step
+* (0.03 dB) over 8 seeds at tt, ss_hot and ss_cold and the slope by 0.1%, for a fifth less time
+tran 50p 1.3u
 
 * average over 122 whole RF periods (50 ns) before a strobe
 let diff = v(vdo) - v(vdr)
-meas tran equal avg diff from=150.082n to=200n
-meas tran lower avg diff from=300.082n to=350n
-meas tran upper avg diff from=450.082n to=500n
-meas tran at_threshold avg diff from=1350.082n to=1400n
-meas tran common_mode avg v(vdr) from=150.082n to=200n
-meas tran threshold_db find v(xs) at=1390n
+meas tran equal avg diff from=450.082n to=500n
+meas tran lower avg diff from=150.082n to=200n
+meas tran upper avg diff from=300.082n to=350n
+meas tran at_threshold avg diff from=1250.082n to=1300n
+meas tran common_mode avg v(vdr) from=450.082n to=500n
+meas tran threshold_db find v(xs) at=1290n
 if (common_mode eq 0) or (equal eq 0) or (upper eq lower)
   echo "decision: measurement failed"
   quit 1

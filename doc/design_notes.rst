@@ -397,6 +397,16 @@ Shortened decision search on unsettled steps
    netlist and seed). The step is now applied 12 to 22 ns after the strobe, once the comparator
    has decided, and the two searches agree within 0.03 dB at tt, ss_hot_rhigh and ss_cold.
 
+Decision probes held too briefly
+   The model runs the decision deck at every sample, and took 24 s a run at tt, 17 s of it the
+   decision deck. Holding each slope probe for 100 ns in place of 150 ns, to start the search
+   earlier, read the slope 5% low (2.155 against 2.277 mV/dB at tt): the detectors had not
+   settled from the 0.5 dB steps. The probes now keep 150 ns each, start at -0.5 dB from the
+   operating point so that no probe is spent on 0 dB first, and the search starts at 500 ns in
+   place of 600 ns, with 50 ps steps. Over 8 seeds at tt, ss_hot and ss_cold the thresholds
+   moved at most one search step (0.03 dB) and the slope 0.1%, and the deck takes 12 s in place
+   of 16 s.
+
 Comparator bench on a copy of the detector's output network
    The comparator bench drove the comparator through a hand copy of the detector's gate feed,
    follower, sink and hold cap, so its draws and any later change to detector_pair.sp missed it.
