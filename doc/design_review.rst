@@ -146,8 +146,8 @@ core unless the result says otherwise.
      - The startup bench stays free of RF and the trim bench prints the detectors' drift instead.
        The decision, detector and comparator benches take their bias from the bias master alone
        (the slice drivers draw nothing from it) and start settled; the decision search strobes
-       every 100 ns. A model run takes at most about 20 s, and the model fault acts on a nominal
-       row.
+       every 100 ns from 500 ns. A model run takes about 20 to 25 s, and the model fault acts
+       on model_trim_spread through the model's own block runs (80 sampled runs).
      - CI wall time, recorded with each CI run in the README
      - CI_15
    * - 16
