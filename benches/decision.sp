@@ -1,6 +1,7 @@
 decision path threshold and slope
 .include ../circuit/nemtrim.sp
 .include ../circuit/bias.sp
+.include ratio_search.sp
 
 * supply and detector bias from the core's bias master
 * The run starts from the operating point, so the bias is settled. The slice drivers are left out,
@@ -33,38 +34,29 @@ rtb inb 0 50
 xdet vdd 0 idet ina inb vdo vdr icmp detector_pair
 xcmp vdd 0 strobe vdo vdr cmp icmp strongarm
 
-* successive approximation on the tone ratio
-* Each of the eight strobes from 500 ns decides one step, 2 dB first and halving, applied in a
-* 10 ns window 12 ns after the strobe rises. A high comparator output (output tone the larger)
-* lowers xs. The step is taken as soon as the decision is out, so that it settles for 78 ns
-* before the next strobe: a step taken 30 ns after the strobe moved the threshold by up to
-* 0.08 dB at ss_cold.
-vwin win 0 pulse(0 1 512n 1n 1n 9n 100n)
-bsize size 0 v = (time > 500n) * (time < 1300n) * 2 * pow(0.5, floor((time - 500n) / 100n))
-bsar 0 xs i = v(win) * v(size) * (v(cmp) > 0.5 * {vdd} ? -1 : 1) * 1n / 10n
-cxs xs 0 1n
-rxs xs 0 1t
+* search on the tone ratio
+xsearch cmp xs vdd ratio_search
 
 .control
 save v(vdo) v(vdr) v(xs) v(cmp)
 
 * 50 ps steps, eight a period: against 40 ps the thresholds moved at most one search step
 * (0.03 dB) over 8 seeds at tt, ss_hot and ss_cold and the slope by 0.1%, for a fifth less time
-tran 50p 1.3u
+tran 50p 1.5u
 
 * average over 122 whole RF periods (50 ns) before a strobe
 let diff = v(vdo) - v(vdr)
 meas tran equal avg diff from=450.082n to=500n
 meas tran lower avg diff from=150.082n to=200n
 meas tran upper avg diff from=300.082n to=350n
-meas tran at_threshold avg diff from=1250.082n to=1300n
+meas tran at_threshold avg diff from=1450.082n to=1500n
 meas tran common_mode avg v(vdr) from=450.082n to=500n
-meas tran threshold_db find v(xs) at=1290n
+meas tran threshold_db find v(xs) at=1490n
 if (common_mode eq 0) or (equal eq 0) or (upper eq lower)
   echo "decision: measurement failed"
   quit 1
 end
-if abs(threshold_db) gt 3.9
+if abs(threshold_db) gt 15.9
   echo "decision: threshold outside the search range"
   quit 1
 end

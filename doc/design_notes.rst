@@ -413,3 +413,22 @@ Comparator bench on a copy of the detector's output network
    It now drives the real detector pair with the two tones and searches their ratio, and the
    offset is the detector output difference at which the comparator flips.
 
+
+Decision search too narrow for a large offset
+   The decision search started at 2 dB and halved over eight strobes, so it reached only
+   ±3.98 dB. With the planted reference-sink fault the threshold lies at -1.9 to -3.5 dB at tt
+   and -2.8 to -5.3 dB at ss_hot (16 seeds), so 8 of the model's 80 runs found no threshold,
+   printed nothing and the fault was not counted as caught. The search now starts at 8 dB over
+   ten strobes and reaches ±15.98 dB with the same last step of 0.016 dB, and the deck runs to
+   1.5 us. Over seeds 1 to 8 at tt the thresholds agree with the narrow search to 1e-5 dB. A
+   pytest case runs the search against a comparator of known threshold at -11.7 to +13.9 dB.
+   With the fault the model's post-trim spread leaves its limits at tt and ss_hot, every run
+   giving a value (`signoff sim signoff/nemtrim.toml model --corner tt,ss_hot --samples 16` on a
+   patched copy).
+
+Model counted 30 slices always on
+   nemtrim/model.py counted 30 + code slices, while stage 2 conducts 32 + code (the base group
+   of 32 fingers is selected by en alone). The model's span was 6.16 dB against the circuit's
+   5.88 dB, and at code 00000 it claimed 0.19 dB more reach than the circuit has. The model and
+   the controller's bench now count 32 + code, and a pytest case reads stage2.sp and bias.sp,
+   as lna_core wires them, and ties the count to the model.

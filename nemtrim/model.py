@@ -7,7 +7,7 @@ from scipy import constants
 from skrf import mathFunctions
 from skrf.constants import T0
 
-BASE_SLICES = 30
+BASE_SLICES = 32
 CODE_BITS = 5
 CODES = 1 << CODE_BITS
 MIDSCALE = 1 << (CODE_BITS - 1)

@@ -338,14 +338,35 @@ echo "amp_noise_hz = $&centre"
     return deck, totals
 
 
+def without_subcircuits(text, names):
+    """The text less the definitions of the named subcircuits."""
+    kept = []
+    skipping = False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() in names:
+            skipping = True
+        elif not skipping:
+            kept.append(line)
+        elif keyword == ".ends":
+            skipping = False
+    return "\n".join(kept)
+
+
 def decision_deck(header, cells):
-    """benches/decision.sp with the corner's header and netlist, its own includes read in."""
+    """benches/decision.sp with the corner's header and netlist, its own includes read in.
+
+    A block that the netlist already defines is taken from the netlist alone, so that the
+    corner's cells are the ones simulated.
+    """
     title, _, body = (ROOT / "benches" / "decision.sp").read_text().partition("\n")
+    known = defined_cells(netlist_text(cells))
     lines = []
     for line in body.splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
-            lines.append(netlist_text(ROOT / "benches" / words[1].strip('"')))
+            lines.append(without_subcircuits(netlist_text(ROOT / "benches" / words[1].strip('"')), known))
         else:
             lines.append(line)
     return f"{title}\n.include {header}\n.include {cells}\n" + "\n".join(lines) + "\n"

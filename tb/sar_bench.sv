@@ -76,11 +76,11 @@ module sar_bench;
     always @(posedge clk) done_sampled <= done;
 
     // Tabulate the high-range gain against code
-    // Stage 2 is 30 + code unit slices, so the steps run from 0.29 dB at code 0 to 0.14 dB at
+    // Stage 2 is 32 + code unit slices, so the steps run from 0.27 dB at code 0 to 0.14 dB at
     // code 31, with 15 dB at midscale before the case's own offset.
     initial
         for (int index = 0; index < 32; index++)
-            gain_db[index] = CENTRE_DB + 20.0 * $log10((30.0 + index) / 46.0);
+            gain_db[index] = CENTRE_DB + 20.0 * $log10((32.0 + index) / 48.0);
 
     // Place the reference detector at the threshold
     // A detector's output is proportional to its input amplitude, so a slope of S mV per dB at

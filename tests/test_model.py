@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from nemtrim import model, model_bench, spice
+from nemtrim import headroom, model, model_bench, spice
+from nemtrim.trim import ROOT, netlist_text
 
 
 def read_log(cases, name, figures):
@@ -50,13 +51,91 @@ def test_noiseless_source_noise_doubles():
 # Gain against code and range
 
 def test_gain_follows_the_slice_count():
-    print("code 31 over code 0 is 20 log10(61/30), and the low range 12.04 dB down")
+    print("code 31 over code 0 is 20 log10(63/32), and the low range 12.04 dB down")
     amplifier = model.Amplifier(model.Stage(2.0, 8.0), model.Stage(3.0, 7.0), reference_code=16)
     assert amplifier.gain_db(16) == pytest.approx(15.0, abs=1e-12)
-    assert amplifier.gain_db(31) - amplifier.gain_db(0) == pytest.approx(6.1642, abs=1e-4)
+    assert amplifier.gain_db(31) - amplifier.gain_db(0) == pytest.approx(5.8839, abs=1e-4)
     assert amplifier.gain_db(16) - amplifier.gain_db(16, high_range=False) == pytest.approx(12.0412, abs=1e-4)
     with pytest.raises(model.ModelInputError):
         amplifier.gain_db(32)
+
+
+
+# Slice count against the circuit
+
+def parameters(line):
+    return dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
+
+
+def slices_by_code_line():
+    """Unit slices behind each cascode line's select, from stage2.sp and bias.sp as lna_core wires them.
+
+    A line whose driver follows enb conducts whenever the amplifier is enabled, and is listed
+    under 'en'; the others under the code bit of their select gate.
+    """
+    text = netlist_text(ROOT / "circuit" / "lna_core.sp")
+    cells = headroom.subcircuits(text)
+    body = {}
+    current = None
+    for line in headroom.statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            body[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            body[current].append(line)
+
+    # Bring each block's nodes to lna_core's nets
+    def to_core(cell):
+        nodes = next(nodes for name, nodes, child in cells["lna_core"]["instances"] if child == cell)
+        return dict(zip(cells[cell]["ports"], nodes))
+
+    stage2, bias = to_core("stage2"), to_core("bias")
+
+    # Count the unit fingers on each output cascode line
+    fingers = {}
+    gates = {}
+    for line in body["stage2"]:
+        words = line.split()
+        if words[0].lower().startswith("xcs"):
+            size = parameters(line)
+            assert float(size["w"]) == pytest.approx(3.5 * int(size["nf"])), f"{words[0]} is not whole 3.5 um slices"
+            assert float(size["l"]) == pytest.approx(0.25)
+            fingers[words[1].lower()] = int(size["nf"])
+        elif words[0].lower().startswith("xoc"):
+            gates[words[3].lower()] = stage2[words[2].lower()]
+    lines = {gates[drain]: count for drain, count in fingers.items()}
+
+    # Find what selects each line's driver
+    selects = {}
+    for line in body["bias"]:
+        words = line.split()
+        if words[0].lower().startswith("xsel"):
+            inputs, output = words[3:5], words[5]
+            selects[output.lower()] = [node.lower() for node in inputs if node.lower() != "en"]
+    found = {}
+    for line in body["bias"]:
+        words = line.split()
+        if words[0].lower().startswith("xog") and words[0].lower().endswith("_up"):
+            line_net, select = bias[words[1].lower()], words[2].lower()
+            if select == "enb":
+                key = "en"
+            else:
+                (bit,) = selects[select]
+                key = bias[bit]
+            found[key] = found.get(key, 0) + lines[line_net]
+    return found
+
+
+def test_slice_count_follows_the_circuit():
+    print("stage 2 conducts 32 slices with en and 2^k more for code bit k, as the model counts")
+    found = slices_by_code_line()
+    assert found == {"en": 32, "c0": 1, "c1": 2, "c2": 4, "c3": 8, "c4": 16}
+    assert model.BASE_SLICES == found["en"]
+    for code in range(model.CODES):
+        assert model.slices(code) == found["en"] + sum(found[f"c{k}"] for k in range(5) if code >> k & 1)
 
 
 # Successive approximation
@@ -188,5 +267,18 @@ def test_bench_prints_its_figures_from_good_block_results(cases, tmp_path, monke
     assert model_bench.main() == 0
     printed = spice.read_figures(capsys.readouterr().out, ["nf_error_db", "post_trim_gain_db", "code_reached"])
     assert printed["code_reached"] == 11
-    assert printed["post_trim_gain_db"] == pytest.approx(14.897, abs=1e-3)
+    # Midscale 15.8965 dB, and code 11 conducts 43 slices against 48: 15.8965 - 0.9553 dB
+    assert printed["post_trim_gain_db"] == pytest.approx(14.941, abs=1e-3)
     assert printed["nf_error_db"] == pytest.approx(0.1725, abs=1e-3)
+
+
+def test_decision_deck_takes_each_block_from_the_netlist_once(cases, tmp_path):
+    print("a block that the corner's netlist defines is not defined again by the deck")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias_master vdd vss iref en pbias pref idet\n.ends bias_master\n")
+    deck = model_bench.decision_deck(tmp_path / "header.spice", netlist).lower()
+    assert ".subckt bias_master" not in deck
+    assert ".subckt ratio_search" in deck
+    assert deck.count(".subckt bias_nand2") == 1
+    deck = model_bench.decision_deck(tmp_path / "header.spice", cases / "model_extracted.spice").lower()
+    assert deck.count(".subckt bias_master") == 1
