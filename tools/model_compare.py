@@ -14,7 +14,8 @@ TRANSISTOR_RECORD = ROOT / "doc" / "trim_mismatch.rst"
 OUT = ROOT / "build" / "signoff" / "model-compare"
 CORNERS = ("tt", "ss_hot")
 SAMPLES = 8
-FIGURES = ("code_reached", "post_trim_gain_db", "threshold_db", "slope_mv_db", "nf_error_db")
+FIGURES = ("code_reached", "post_trim_gain_db", "threshold_db", "slope_mv_db", "nf_error_db", "model_nf_db",
+           "amp_nf_db")
 
 
 def read_sample(folder):
@@ -63,7 +64,7 @@ def table(header, rows):
 def main():
     transistors, transistor_command, transistor_netlist = transistor_trim()
     command = ["signoff", "sim", "signoff/nemtrim.toml", "model", "--corner", ",".join(CORNERS),
-               "--samples", str(SAMPLES), "-j", "2", "--out", str(OUT.relative_to(ROOT))]
+               "--samples", str(SAMPLES), "-j", "8", "--out", str(OUT.relative_to(ROOT))]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-3000:], result.stderr[-2000:], flush=True)
@@ -85,6 +86,12 @@ def main():
         "model's decks and the trim deck hold different netlists, so a seed draws other devices in",
         "each. Compare the two by mean and sigma, never seed by seed.",
         "",
+        "The same holds inside the model bench. Its stage runs and the whole amplifier are separate",
+        "instances in one deck, so under mismatch they draw different devices. The sampled column",
+        "of noise-figure differences therefore measures the spread between two draws, not the",
+        "model's error. The model's error is the nominal difference, which the row",
+        "model_noise_agreement holds, and each corner gives it below its table.",
+        "",
     ]
     summary = []
     complete = True
@@ -101,8 +108,17 @@ def main():
             else:
                 rows.append([sample, f"failed: {error}", "", "", "", ""])
         lines += [corner, "-" * len(corner), ""]
-        lines += table(["Seed", "Code", "Post-trim gain (dB)", "Threshold (dB)", "Slope (mV/dB)", "NF error (dB)"],
-                       rows)
+        lines += table(["Seed", "Code", "Post-trim gain (dB)", "Threshold (dB)", "Slope (mV/dB)",
+                        "NF, two draws (dB)"], rows)
+        nominal, error = read_sample(OUT / "spec" / "model" / corner)
+        if nominal:
+            lines += [f"Nominal sample: the model gives a noise figure of {nominal['model_nf_db']:.2f} dB against "
+                      f"{nominal['amp_nf_db']:.2f} dB from the whole amplifier, an error of "
+                      f"{nominal['nf_error_db']:.2f} dB, and trims to code {int(nominal['code_reached']):05b} "
+                      f"at {nominal['post_trim_gain_db']:.2f} dB.", ""]
+        else:
+            lines += [f"The nominal sample gave no figures: {error}.", ""]
+            complete = False
         mean, sigma = transistors[corner]
         if len(gains) == SAMPLES:
             model_mean, model_sigma = np.mean(gains), np.std(gains, ddof=1)
