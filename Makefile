@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch datasheet-plots model-compare flow flow-plot signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch datasheet datasheet-plots model-compare flow flow-plot signoff clean
 
 all: rtl layout extract
 
@@ -55,6 +55,12 @@ plots: all
 
 datasheet-plots: all
 	python3 tools/plot_datasheet.py
+
+# The datasheet from the sign-off output of a whole run (both configurations) in SIGNOFF_RUN
+SIGNOFF_RUN ?= $(BUILD)/signoff
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: set RUN_NAME to the run that made $(SIGNOFF_RUN)" >&2; exit 1; }
+	python3 tools/datasheet.py $(SIGNOFF_RUN) --name "$(RUN_NAME)"
 
 noise-breakdown: all
 	python3 tools/noise_breakdown.py

@@ -11,7 +11,7 @@ Every block is transistors. The core (both gain stages, the steering pair, the b
 rfin --+-- Lg -------------------------->| DC block, stage 1 (cascode CS)  --> Ld1 tank  |
        |              Ls to vss <--------| constant-gm bias                     |         |
    ESD, pad                              |                                      v         |
-                                         | stage 2: 30 + code unit slices, 1:3 dump       |--+--> rfout
+                                         | stage 2: 32 + code unit slices, 1:3 dump       |--+--> rfout
                                          | cascodes; iref mirror, slice replica and       |  |    (Ld2 tank)
                                          | gate-line switches                             |  |
                                          +-------------^--------------------^-------------+  |
@@ -137,6 +137,7 @@ These targets run longer records outside CI and write them into doc/:
 | `make trim-cases` | doc/trim_cases.rst | The whole-circuit cases at tt |
 | `make layout-plot` | doc/lna_core.png | The drawn core from its GDS |
 | `make plots` | doc/dac_gain.png | Gain against code at the five corners |
+| `make datasheet RUN_NAME=...` | doc/datasheet.rst | The datasheet from the sign-off output in build/signoff (SIGNOFF_RUN) of a whole run, which RUN_NAME names, and the records in doc/ |
 | `make datasheet-plots` | doc/datasheet_*.png | The datasheet's S-parameter, noise, compression, trim and mismatch plots |
 | `make model-compare` | doc/model_compare.rst | The model bench with the trim-mismatch seeds at tt and ss_hot, set beside the transistor runs |
 | `make flow` | build/flow | The stock OpenROAD flow on the controller (the flow bench runs it too) |
