@@ -5,9 +5,13 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 specification later found two cases in the controller's pin behaviour (findings 8 and 9). The
 first whole circuit was then read as netlists and traces and run with mismatch on, which gave
 findings 10 to 14. A review of the plan for the drawn core, the model and the controller's
-sign-off gave findings 15 to 19. The table keeps each finding with its failing case, its severity, the fix and
-the run that covers it. Results name the run that produced them, and come from the extracted
-core unless the result says otherwise.
+sign-off gave findings 15 to 19. A review of the specification as built, with every part in
+place, gave findings 20 to 23. The table keeps each finding with its failing case, its
+severity, the fix and the run that covers it. Results name the run that produced them, and come
+from the extracted core unless the result says otherwise. "The sign-off run of 83b3e2b" is
+``signoff run signoff/lna_core.toml`` and ``signoff run signoff/nemtrim.toml`` on a fresh clone
+of commit 83b3e2b after ``make all`` (2026-12-23), both SIGNOFF PASS; the circuits and the
+layout of that commit are those of this review's records.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +28,11 @@ core unless the result says otherwise.
        I^0.6 at gm/Id of 4 to 10. The spread of 4.5 dB or more then misses gain_high at ss_hot
        and ss_cold.
      - serious
-     - Stage 2 is 30 + code identical unit slices at constant current density, switched at their
-       own cascodes, so gain follows 30 + code at every inversion level.
+     - Stage 2 is a base of identical unit slices plus code more at constant current density,
+       switched at their own cascodes, so gain follows the count of slices at every inversion
+       level. The base was 30 slices, and is 32 since finding 13: gain follows 32 + code.
      - dac bench at every corner (dac_step, dac_span, untrimmed_gain)
-     - dac bench at the five corners on the extracted core (CI run on d29d81f): largest step 0.260 to 0.264 dB, span 5.81 to 5.89 dB, midscale gain 13.07 dB (ss_hot) to 18.08 dB (ff_cold), a spread of 5.01 dB.
+     - dac bench at the five corners on the extracted core (the sign-off run of 83b3e2b): largest step 0.260 to 0.264 dB, span 5.81 to 5.89 dB, midscale gain 13.07 dB (ss_hot) to 18.08 dB (ff_cold), a spread of 5.01 dB.
    * - 2
      - res_high_po sets part of Z1 and the output termination, so the poly corner moves the gain.
        At ss, 85 C, passives low the trim ends at 11111 near 12.8 to 13.9 dB. The MIM corner
@@ -36,7 +41,7 @@ core unless the result says otherwise.
      - Constant-gm bias on res_high_po for stage 1, stage-1 tank loaded to a Q near 2, corners
        paired with the passives that widen the spread.
      - trim and dac benches at the four corners
-     - Trim bench on the extracted core (CI run on a fresh clone of d29d81f): 15.04 dB at code 01101 (tt), 14.85 dB at 11011 (ss_hot), 14.95 dB at 10011 (ss_hot_rhigh), 15.15 dB at 01000 (ss_cold) and 15.11 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst): every binding row of the block benches is met at the seven crossings, startup included once the slice line drivers' pull-ups became high-threshold devices (the core draws 2.1 and 4.0 uA with en low at ff, 1.62 V, 85 C).
+     - Trim bench on the extracted core (the sign-off run of 83b3e2b): 15.04 dB at code 01101 (tt), 14.85 dB at 11011 (ss_hot), 14.95 dB at 10011 (ss_hot_rhigh), 15.15 dB at 01000 (ss_cold) and 15.10 dB at 00010 (ff_cold). ``make crossings`` (doc/crossings.rst, run at 207b05f): every binding row of the block benches is met at the seven crossings, startup included once the slice line drivers' pull-ups became high-threshold devices (the core draws 2.1 and 4.0 uA with en low at ff, 1.62 V, 85 C).
    * - 3
      - A trim started in the low range, or a re-trim from 00000 or 11111, steps the output
        detector at E0. With a 60 to 75 ns detector time constant the residual at the bit-4
@@ -45,20 +50,20 @@ core unless the result says otherwise.
      - Detector time constant at most 25 ns.
      - ``make trim-cases`` (low-range start, re-trims from 00000 and 11111); detector bench
        time constant
-     - ``make trim-cases`` at tt on the extracted core (doc/trim_cases.rst, circuits of d29d81f): the trim started in the low range and the re-trim from 11111 reach code 01101 and 15.04 dB, as the plain trim does, and the re-trim from 00000 reaches 01100 and 14.85 dB. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV) and stand in signoff/pending. Detector bench (CI run on d29d81f): time constant 14.9 to 19.6 ns over the five corners.
+     - ``make trim-cases`` at tt on the extracted core (doc/trim_cases.rst, run at 566f297): every case passes. The trim started in the low range and the re-trim from 11111 reach code 01101 and 15.04 dB, as the plain trim does, and the re-trim from 00000 reaches 01100 and 14.85 dB. The reference detector moves 0.34 mV (low-range start) and 0.24 mV (re-trim from 00000) between the bit-4 and bit-0 strobes, against 0.4 mV; before the bias columns moved (70ef10c) these were 1.15 and 0.91 mV. Detector bench (the sign-off run of 83b3e2b): time constant 15.8 to 20.8 ns over the five corners.
    * - 4
      - A Z1 of 100 ohm swings the stage-1 drain 316 mV at -20 dBm and leaves stage 2 without
        headroom at ss_cold and code 11111.
      - serious
      - Gm1 near 0.06 S, Z1 near 75 ohm, gm2 near 50 mS, output cascodes sized for the high range.
      - compression and trimlevel benches, least headroom on the peak
-     - Extracted core, CI run on d29d81f: at -20 dBm in the low range (compression bench) the least margin above vdsat is 376 mV (ss_hot_rhigh); at the trim level (trimlevel bench) it is 348 mV (ss_hot_rhigh). Compression is -16.8 to -19.4 dBm.
+     - Extracted core, the sign-off run of 83b3e2b: at -20 dBm in the low range (compression bench) the least margin above vdsat is 376 mV (ss_hot_rhigh); at the trim level (trimlevel bench) it is 348 mV (ss_hot_rhigh). Compression is -16.8 to -19.4 dBm, nominal sample; under mismatch it is not recorded yet (signoff/pending).
    * - 5
      - en low reset the code, so the part ran untrimmed after the first power-down.
      - serious
      - A separate rst_n resets the controller. en low aborts a trim and keeps code and done.
      - ``make trim-cases`` (en dropped and raised); controller testbench
-     - ``make trim-cases`` at tt on the extracted core: code 01101 before and after en is dropped for 200 ns and raised, and 15.04 dB at that code. Controller testbench: 372 passed, 0 failed (CI run on d29d81f).
+     - ``make trim-cases`` at tt on the extracted core (run at 566f297): code 01101 before and after en is dropped for 200 ns and raised, and 15.04 dB at that code. Controller testbench (``make test`` at 83b3e2b): 1386 passed, 0 failed.
    * - 6
      - trim_start held high through an en toggle looked like a new start on unsettled blocks.
      - moderate
@@ -66,14 +71,14 @@ core unless the result says otherwise.
        trim_start at least t_ready after en.
      - controller testbench (held through rst_n and en, en released at each clock phase);
        startup bench gives t_ready
-     - Controller testbench: 372 checks passed, 0 failed. Startup bench (CI run on d29d81f): t_ready 980 to 1603 ns over the five corners; the trim bench launches trim_start 1 us after en, with both tones on from the start, and the detectors' drift over the trim is held by detector_drift.
+     - Controller testbench (``make test`` at 83b3e2b): 1386 checks passed, 0 failed. Startup bench (the sign-off run of 83b3e2b): t_ready 978 to 1577 ns over the five corners; the trim bench launches trim_start 1 us after en, with both tones on from the start, and the detectors' drift over the trim is held by detector_drift.
    * - 7
      - The trim bench needs about 1.4 us of transient, and all runs add up to 170 to 210 CPU
        minutes, against the plan's 90.
      - moderate
      - Run time re-estimated; circuit faults act on AC benches.
      - trim bench run time and CI wall time
-     - On the extracted core the trim bench (2.25 us of transient, then AC in the same deck) takes about 7 minutes a corner alone on the machine, and the re-trim cases about 11. CI's wall time on a fresh clone of d29d81f was 1,211 s, with the five trim corners run side by side.
+     - On the extracted core the trim bench (2.25 us of transient, then AC in the same deck) takes about 7 minutes a corner alone on the machine, and the re-trim cases about 11 (doc/trim_cases.rst). In the sign-off run of 83b3e2b the two configurations took 31 s and 1,372 s of wall time alone on 8 cores, with the five trim corners run side by side.
    * - 8
      - A low of en shorter than a clock period, or one taken while clk is stopped, is never
        sampled by the synchroniser. The bias powers down, the trim carries on, and at ff_cold
@@ -82,7 +87,7 @@ core unless the result says otherwise.
      - A flop that en clears asynchronously and the next rising clk edge sets sits ahead of the
        synchroniser, so every low of en aborts the trim.
      - controller testbench (40 ns lows of en after E1 to E15, en low with clk stopped)
-     - Controller testbench: every 40 ns low and the low with clk stopped aborts the trim (372 passed, 0 failed). The controller without the flop failed 14 of these checks.
+     - Controller testbench (``make test`` at 83b3e2b): every 40 ns low and the low with clk stopped aborts the trim (1386 passed, 0 failed). The controller without the flop failed 14 of these checks in the testbench of that time.
    * - 9
      - After a trim, a user who launches trim_start on a rising edge and samples done at the next
        edge (E0) still sees the earlier done, removes the tones, and the trim then runs without
@@ -91,7 +96,7 @@ core unless the result says otherwise.
      - done is also held low by a start that has been seen but not yet taken, so it falls within
        the launching period and a flop clocked at E0 samples it low.
      - controller testbench (a flop on done clocked at E0, at every trim)
-     - Controller testbench: the flop samples done low at E0 in all 29 trims. The controller without the fix failed 26 of them (every trim that followed a completed one).
+     - Controller testbench (``make test`` at 83b3e2b): the flop samples done low at E0 in all 107 trims. The controller without the fix failed 26 of the 29 trims of the testbench of that time (every trim that followed a completed one).
    * - 10
      - With mismatch on, the whole-circuit trim landed at 12.1 and 13.0 dB at tt (seeds 1 and 2)
        and 11.4 to 14.7 dB at ss_hot. The decision threshold sat near -4.4 mV and below -4.9 mV
@@ -103,7 +108,7 @@ core unless the result says otherwise.
        so on the sample that was trimmed. The decision path is measured as one block in dB.
      - ``make trim-mismatch`` (8 seeds at tt and ss_hot, doc/trim_mismatch.rst); decision bench,
        row decision_offset (8 seeds at each corner)
-     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst, circuits of d29d81f): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB, three of them at code 11111. Row decision_offset (CI run on d29d81f): sigma 0.32 to 0.44 dB over the five corners (0.44 dB at ss_hot).
+     - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst, run at ea6ffba): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB, three of them at code 11111. Row decision_offset (the sign-off run of 83b3e2b): sigma 0.22 to 0.26 dB over the five corners (0.26 dB at ss_hot).
    * - 11
      - The detectors' DC level still rose through the trim (2 to 3 mV between the bit-4 and bit-0
        strobes), and the in-circuit slope was 1.35 to 1.9 mV/dB against the bench's 3.6 mV/dB.
@@ -113,7 +118,7 @@ core unless the result says otherwise.
        2.9 mV/dB by its physics, so the offset is held in dB.
      - trim bench, row detector_drift (reference detector's move between the bit-4 and bit-0
        strobes); detector bench (slope and offset after settling, from en, with both tones)
-     - Row detector_drift (CI run on d29d81f): 0.005 to 0.096 mV over the five corners. Detector bench: slope 2.47 mV/dB at tt and 2.13 to 2.87 mV/dB over the five corners after settling. The time constant is 19.6 ns at ss_hot_rhigh with 8 uA sinks on 2.4 pF hold caps (finding 3).
+     - Row detector_drift (the sign-off run of 83b3e2b): 0.001 to 0.099 mV over the five corners. Detector bench (same run): slope 2.49 mV/dB at tt and 2.14 to 2.89 mV/dB over the five corners after settling. The time constant is 20.8 ns at ss_hot_rhigh with 8 uA sinks on 2.4 pF hold caps (finding 3).
    * - 12
      - At ss, 85 C, 1.62 V with passives high the constant-gm bias gives the least Gm1, and the
        noise figure was 5.02 dB at code 00000 on the schematic, before extraction.
@@ -122,7 +127,7 @@ core unless the result says otherwise.
        gate-source MIM, lighter stage-1 load, narrower stage-2 slices; tank and gate coil retuned
        for the extracted core.
      - noise bench at the five corners; core bench on the extracted core (signoff/lna_core.toml)
-     - Extracted core (CI run on d29d81f): noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml, same run): 4.08 dB at ss_hot_rhigh.
+     - Extracted core (the sign-off run of 83b3e2b): noise figure 2.35 to 4.03 dB over the five corners, 4.03 dB at ss_hot_rhigh, 0.97 dB under the limit. Core bench (signoff/lna_core.toml, same run): 4.08 dB at ss_hot_rhigh.
    * - 13
      - The first DAC step is 20·log10(31/30) = 0.285 dB by construction, 0.287 to 0.289 dB
        measured, against 0.3 dB, so group wiring and slice mismatch can take the rest.
@@ -130,7 +135,7 @@ core unless the result says otherwise.
      - 32 slices always on: the first step is 20·log10(33/32) = 0.267 dB.
      - dac bench at the five corners; row dac_step_mismatch (20 seeds at tt); ``make dac-mismatch``
        (doc/dac_mismatch.rst)
-     - CI run on d29d81f: dac_step 0.260 to 0.264 dB at the five corners; dac_step_mismatch 0.259 to 0.269 dB over 20 seeds; ``make dac-mismatch`` largest step 0.266 dB.
+     - The sign-off run of 83b3e2b: dac_step 0.260 to 0.264 dB at the five corners; dac_step_mismatch 0.259 to 0.269 dB over 20 seeds. ``make dac-mismatch`` (run at 207b05f): largest step 0.269 dB.
    * - 14
      - With the controller's co-simulation image missing, ngspice only warned, and the trim bench
        ran 7 minutes before it reported that done never rose.
@@ -148,8 +153,8 @@ core unless the result says otherwise.
        (the slice drivers draw nothing from it) and start settled; the decision search strobes
        every 100 ns from 500 ns. A model run takes about 20 to 25 s, and the model fault acts
        on model_trim_spread through the model's own block runs (80 sampled runs).
-     - CI wall time, recorded with each CI run in the README
-     - CI_15
+     - CI wall time, printed by .ci/run for each configuration and for the whole
+     - The sign-off run of 83b3e2b: nemtrim 1,372 s of wall time alone on 8 cores (spec 760 s, faults 611 s), lna_core 31 s, under the 30 minutes that CI is given. The model fault is caught by model_trim_spread (finding 21).
    * - 16
      - Stage noise backed out of the flat extracted core would make nf_error_db zero by
        construction, and the model's decks and the trim deck draw different devices, so a perfect
@@ -159,14 +164,14 @@ core unless the result says otherwise.
        and is compared with ``make trim-mismatch`` by mean and sigma.
      - model bench (model_noise_agreement, model_trim_spread); ``make model-compare``
        (doc/model_compare.rst)
-     - CI_16
+     - The sign-off run of 83b3e2b: model_noise_agreement 0.16 to 0.28 dB over the five corners against 0.5 dB. ``make model-compare`` (doc/model_compare.rst, run at 1cd6c7f, eight seeds): model mean 14.89 dB and sigma 0.23 dB at tt, 14.90 dB and 0.23 dB at ss_hot, against 14.95 and 0.42 dB and 14.73 and 0.31 dB from ``make trim-mismatch``.
    * - 17
      - At an in-circuit slope of 1.6 mV/dB the block sigmas alone give 1.06 dB of post-trim sigma,
        3.2 dB at three sigma.
      - serious
      - The decision path's sigma over its in-circuit slope is held at 0.5 dB at every corner.
      - decision bench (decision_offset, 8 seeds at each corner); ``make trim-mismatch``
-     - CI_17
+     - Row decision_offset (the sign-off run of 83b3e2b): 0.23 (tt), 0.26 (ss_hot), 0.23 (ss_hot_rhigh), 0.22 (ss_cold) and 0.23 dB (ff_cold), against 0.5 dB. ``make trim-mismatch`` (run at ea6ffba): post-trim sigma 0.42 dB at tt and 0.31 dB at ss_hot.
    * - 18
      - The seed-by-seed thresholds were stated in an order that made them contradict the codes
        reached.
@@ -185,5 +190,58 @@ core unless the result says otherwise.
      - tb/sar_bench.sv (row logic_bench) and the directed testbench (``make test-sar``), each
        dropping en at every half period from E0 to E19 with clk running and stopped
      - Before the fix, drops from E16 to E17.5 failed 16 checks of the directed testbench and 24
-       of the sar bench. After it: CI_19
-
+       of the sar bench. After it: the directed testbench passes 1386 checks with 0 failed (``make test`` at 83b3e2b), and logic_bench counts 0 failures in the sign-off run of 83b3e2b; the planted fault in which the commit flop samples the synchronised en gives 28 failures there.
+   * - 20
+     - nemtrim/model.py counted 30 + code slices, while stage 2 conducts 32 + code: the base
+       group's gate line is high whenever en is. The model's span was 20·log10(61/30) = 6.16 dB
+       against the circuit's 5.88 dB, and at code 00000 it claimed 0.19 dB more reach than the
+       circuit has, where the ff_cold samples end. The block diagram and the datasheet's gain
+       equation said 30 + code too.
+     - moderate
+     - The model counts 32 + code. A test reads stage2.sp and bias.sp through lna_core's wiring
+       and counts the slices on each code line, so the model and the circuit cannot part again.
+       The README and the datasheet give 32 + code.
+     - tests/test_model.py (test_slice_count_follows_the_circuit, test_gain_follows_the_slice_count);
+       model_trim_spread; ``make model-compare``
+     - ``make test`` at 83b3e2b passes both tests. Model span 5.88 dB. model_trim_spread at
+       ff_cold (the sign-off run of 83b3e2b): 13.38 to 17.08 dB, where the 30-slice model gave 16.84 dB at its upper
+       bound in the run of b60f360. ``make model-compare`` rerun at 1cd6c7f (finding 16).
+   * - 21
+     - The planted reference-sink fault was not caught: 8 of the model's 80 runs printed no
+       value (ss_hot sample 6 among them), because the decision deck searched only ±3.98 dB for
+       the threshold, and the fault puts it at -1.9 to -5.3 dB. A bench that cannot report a
+       threshold outside its window is wrong for the circuit too.
+     - serious
+     - The decision search (benches/ratio_search.sp) starts at 8 dB and halves over ten strobes:
+       it reaches ±15.98 dB with the same last step of 0.016 dB. A threshold past the range
+       prints the range's edge, which the bench reports as out of range, never as a value.
+     - tests/test_ratio_search.py (a comparator of known threshold from -11.7 to +13.9 dB, one
+       at -5.3 dB outside the old window, one past the range); the faults check of
+       ``signoff run signoff/nemtrim.toml``
+     - The sign-off run of 83b3e2b: faults 3 of 3 caught; reference_sink_length is caught by
+       model_trim_spread at 9.05 dB at ss_hot, six of its ten bounds outside 12.5 to 17.5 dB.
+       Over seeds 1 to 8 at tt the thresholds agree with the narrow search to 1e-5 dB.
+   * - 22
+     - doc/model_compare.rst set each seed's nf_error_db beside the others as if it were the
+       model's error, but the model bench's stage runs and its whole amplifier are separate
+       instances in one deck, and under mismatch they draw different devices.
+     - moderate
+     - The record says in words that the sampled noise column is the spread between two draws,
+       gives the nominal error at each corner, and compares the post-trim gain by mean and sigma.
+     - ``make model-compare`` (doc/model_compare.rst); model_noise_agreement on the nominal sample
+     - doc/model_compare.rst, run at 1cd6c7f: nominal error 0.17 dB at tt and 0.16 dB at ss_hot;
+       model_noise_agreement 0.16 to 0.28 dB over the five corners (the sign-off run of 83b3e2b).
+   * - 23
+     - The records contradicted each other: the README said that the low-range start and the
+       re-trim from 00000 missed detector_drift and stood in signoff/pending, while
+       doc/trim_cases.rst of the same commit passed both and the pending list held neither. This
+       review and the datasheet held placeholders for their figures, and the pending list cited
+       a CI time of an older commit.
+     - moderate
+     - The datasheet is generated from a sign-off run's reports and bench logs
+       (``make datasheet``, tools/datasheet.py). The README's trim-case lines follow
+       doc/trim_cases.rst, and every result here names its run. .ci/run prints each
+       configuration's wall time.
+     - tests/test_datasheet.py (a whole run, and a run with a missing or garbled report, log or
+       sample refused); the README and doc/ read against doc/trim_cases.rst and the run
+     - doc/datasheet.rst generated from the sign-off run of 83b3e2b. No placeholder is left in the README or doc/.

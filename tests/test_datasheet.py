@@ -21,8 +21,14 @@ def write_run(folder, gain="15.04"):
         for row in rows:
             for corner in row.get("corners", CORNERS):
                 value = gain if row["name"] == "gain_high" else "1.5"
-                lines.append(f'{row["name"]},"{corner}, sigma of 8 samples",{value},dB,schematic'
-                             if row.get("statistic") else f"{row['name']},{corner},{value},dB,schematic")
+                if row.get("statistic"):
+                    lines.append(f'{row["name"]},"{corner}, sigma of 8 samples",{value},dB,schematic')
+                elif row.get("samples"):
+                    # a row held on every seed prints one value a seed, at "corner sample N"
+                    lines += [f"{row['name']},{corner} sample {seed},{value},dB,schematic"
+                              for seed in range(1, row["samples"] + 1)]
+                else:
+                    lines.append(f"{row['name']},{corner},{value},dB,schematic")
         (spec / "values.csv").write_text("\n".join(lines) + "\n")
         report = {"verdict": "PASS", "checks": {"spec": {"status": "pass", "seconds": 12.0, "items": []}}}
         (folder / config / "report.json").write_text(json.dumps(report))

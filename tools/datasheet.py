@@ -152,7 +152,9 @@ def read_values(path, corners):
         if not reader.fieldnames or reader.fieldnames[:3] != ["row", "where", "value"]:
             raise DatasheetError(f"{path} has no row, where and value columns")
         for record in reader:
-            corner = (record["where"] or "").split(",")[0].strip()
+            # "tt", "tt, sigma of 8 samples" or, for a row held on every seed, "tt sample 3"
+            place = (record["where"] or "").split(",")[0].strip()
+            corner = re.sub(r" sample \d+$", "", place)
             if corner not in corners:
                 raise DatasheetError(f"{path}: {record['row']} is at '{record['where']}', not a corner")
             try:

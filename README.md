@@ -41,7 +41,7 @@ refin ---------------------------> detector pair <------------------------------
 
 ## Trimming
 
-1. Raise en and wait t_ready, 1.7 us. The startup bench gives at most 1.61 us over the five corners, set by the supply current settling within 1 %. The detectors settle within 1 us with both tones applied, and the trim bench starts its trim 1 us after en, earlier than you need to.
+1. Raise en and wait t_ready, 1.7 us. The startup bench gives 0.98 to 1.58 us over the five corners in the run named under Results, set by the supply current settling within 1 %. The detectors settle within 1 us with both tones applied, and the trim bench starts its trim 1 us after en, earlier than you need to.
 2. Apply -30 dBm at 2.44 GHz to rfin and -15 dBm, coherent, to refin.
 3. Raise trim_start just after a rising clk edge. The next rising edge is E0.
 4. Keep both tones until done rises, 19.5 periods (975 ns) later.
@@ -58,16 +58,18 @@ Magic extracts the core finger by finger, about 1,200 devices, and the whole-cir
 
 ## Results
 
-Figures on the extracted core come from the CI run on a fresh clone of commit d29d81f (2026-12-23, `bash .ci/run`, which runs `signoff run signoff/nemtrim.toml`; 1,211 s of wall time alone on 8 cores). That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. The last column comes from the core's schematic, which carries no wire-load estimates any more: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of d29d81f. The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
+Figures on the extracted core come from `signoff run signoff/lna_core.toml` and `signoff run signoff/nemtrim.toml` on a fresh clone of commit 83b3e2b (2026-12-23, after `make all`; 31 s and 1,372 s of wall time alone on 8 cores), the two runs that .ci/run makes. Both ended in SIGNOFF PASS: spec 25 of 25 items and faults 3 of 3 for nemtrim, and DRC, LVS, extraction, spec and the planted layout fault for lna_core. That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. doc/datasheet.rst, generated from the same run by `make datasheet`, gives every row with its source.
+
+The last column comes from the core's schematic, which carries no wire-load estimates: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of d29d81f. The circuit files have changed since only in their comments and in putting the bias master into a subcircuit of its own, with the same devices and sizes; the schematic runs were not repeated. The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
 
 | Row | Limit | tt | ss_hot | ss_hot_rhigh | ss_cold | ff_cold | Schematic |
 |---|---|---|---|---|---|---|---|
 | function_typical | 14 to 16 dB, tt | 15.04 |  |  |  |  | 14.83 (tt) |
-| gain_high | 14 to 16 dB | 15.04 | 14.85 | 14.95 | 15.15 | 15.11 | 14.83 (tt) |
-| gain_step | 10 to 14 dB | 12.14 | 12.06 | 11.94 | 12.05 | 12.30 | 12.26 (tt) |
+| gain_high | 14 to 16 dB | 15.04 | 14.85 | 14.95 | 15.15 | 15.10 | 14.83 (tt) |
+| gain_step | 10 to 14 dB | 12.15 | 12.06 | 11.94 | 12.05 | 12.30 | 12.26 (tt) |
 | done_time | at most 1000 ns | 973.4 | 973.6 | 973.6 | 973.7 | 973.4 | 973.4 (tt) |
 | power | at most 20 mW, tt | 18.63 |  |  |  |  | 18.62 (tt) |
-| detector_drift | at most 0.4 mV | 0.020 | 0.015 | 0.005 | 0.052 | 0.096 | 0.006 (tt) |
+| detector_drift | at most 0.4 mV | 0.021 | 0.013 | 0.001 | 0.053 | 0.099 | 0.006 (tt) |
 | startup | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 |
 | noise_figure | at most 5.0 dB | 2.98 | 3.65 | 4.03 | 2.65 | 2.35 | 3.65 (ss_hot_rhigh) |
 | input_match | at most -8 dB | -14.8 | -14.8 | -11.8 | -12.4 | -12.1 | -11.5 (ss_hot) |
@@ -75,36 +77,44 @@ Figures on the extracted core come from the CI run on a fresh clone of commit d2
 | compression | at least -20 dBm | -17.8 | -16.8 | -17.0 | -18.6 | -19.4 | -19.1 (ff_cold) |
 | dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.264 | 0.261 | 0.262 | 0.268 (ff_cold) |
 | trim_level_linearity | at most 0.2 dB | 0.060 | 0.043 | 0.068 | 0.087 | 0.090 | 0.048 (ff_cold) |
-| detector_settling | at most 25 ns | 16.0 | 17.3 | 19.6 | 16.4 | 14.9 | no core in the bench |
-| comparator_decision | at most 10 ns | 1.90 | 2.57 | 3.18 | 5.04 | 1.38 | no core in the bench |
+| detector_settling | at most 25 ns | 16.8 | 17.6 | 20.8 | 16.5 | 15.8 | no core in the bench |
+| comparator_decision | at most 10 ns | 1.76 | 2.40 | 2.86 | 4.60 | 1.27 | no core in the bench |
 | noise_figure_stretch | at most 3.5 dB, tt (stretch) | 2.98 |  |  |  |  | 3.65 (ss_hot_rhigh) |
 | input_match_stretch | at most -12 dB, tt (stretch) | -14.8 |  |  |  |  | -11.5 (ss_hot) |
 | untrimmed_gain | reported | 15.61 | 13.07 | 14.44 | 16.72 | 18.08 | 15.39, 12.54, 14.69, 17.03, 18.38 |
 | dac_span | reported | 5.86 | 5.89 | 5.87 | 5.85 | 5.81 | 5.86, 5.87, 5.88, 5.87, 5.87 |
 
-In the CI run the trims reached codes 13 (tt), 27 (ss_hot), 19 (ss_hot_rhigh), 8 (ss_cold) and 2 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 13 as well. A trim takes about 7 minutes of wall time a corner alone on the machine. The detector and comparator benches use no extracted netlist (the detector bench takes its bias from the bias block's schematic), so their figures are the same on either netlist.
+In that run the trims reached codes 13 (tt), 27 (ss_hot), 19 (ss_hot_rhigh), 8 (ss_cold) and 2 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 13 as well. The detector and comparator benches use no extracted netlist (they take their bias from the bias master's schematic), so their figures are the same on either netlist.
 
-Mismatch rows from the same CI run:
+Mismatch, model and controller rows from the same run:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.37 (tt), 0.44 (ss_hot), 0.41 (ss_hot_rhigh), 0.32 (ss_cold), 0.32 (ff_cold) |
-| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.56 mV, mean -0.07 mV |
-| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.48 mV, mean -0.05 mV |
+| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.23 (tt), 0.26 (ss_hot), 0.23 (ss_hot_rhigh), 0.22 (ss_cold), 0.23 (ff_cold) |
+| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.54 mV, mean 0.16 mV |
+| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.52 mV, mean -0.02 mV |
 | dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.259 to 0.269 dB |
+| model_noise_agreement | model.nf_error_db, nominal | at most 0.5 dB | 0.17 (tt), 0.16 (ss_hot), 0.28 (ss_hot_rhigh), 0.20 (ss_cold), 0.17 (ff_cold) |
+| model_trim_spread | model.post_trim_gain_db, mean less and plus three sigma of 16 seeds | 12.5 to 17.5 dB | 13.94 to 15.63 (tt), 14.00 to 15.63 (ss_hot), 13.86 to 15.68 (ss_hot_rhigh), 13.99 to 15.60 (ss_cold), 13.38 to 17.08 (ff_cold) |
+| logic_bench, logic_reset | controller bench failures | at most 0 | 0, 0 |
+| logic_done_time | controller bench | at most 1000 ns | 975 ns |
+| flow_violations, slack_slow, slack_fast | stock OpenROAD flow on the controller | 0; at least 0 ns | 0; 0.50 ns; 0.15 ns |
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): SIGNOFF PASS in the same CI run, with core_noise_figure 2.92 dB at tt, 3.67 dB at ss_hot, 4.08 dB at ss_hot_rhigh, 2.71 dB at ss_cold and 2.20 dB at ff_cold.
+The planted faults were each caught: the DAC's bit order by dac_step (5.50 dB at ss_hot), the controller's commit flop by logic_bench (28 failures), the reference detector's sink drawn 7 um long by model_trim_spread (9.05 dB at ss_hot, six of the ten bounds outside), and lna_core's planted layout fault (dump_gate_line) by its LVS.
 
-Longer records, each naming its run:
+The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): core_noise_figure 2.92 dB at tt, 3.67 dB at ss_hot, 4.08 dB at ss_hot_rhigh, 2.70 dB at ss_cold and 2.20 dB at ff_cold.
 
-- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, circuits of d29d81f): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB. Mean less and plus three sigma: 13.68 to 16.21 dB at tt and 13.81 to 15.65 dB at ss_hot, inside 15 ± 2.5 dB but not inside the aim of 15 ± 1 dB. Three ss_hot seeds end at 11111, one of them at 14.47 dB: at ss_hot the top code gives only about 0.4 dB above 15 dB on the nominal core (plot below), so a low-gain sample runs out of code. A device's mismatch draw follows its place in the netlist, so these are other samples than in the earlier record of 931cc74 (tt sigma 0.29 dB, ss_hot 0.36 dB).
-- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, circuits of d29d81f): the plain trim, the low-range start, the re-trim from 11111 and the en toggle reach 01101 and 15.04 dB; the re-trim from 00000 reaches 01100 and 14.85 dB, its bit 0 decided at 0.00 mV. The low-range start and the re-trim from 00000 miss detector_drift (1.15 and 0.91 mV against 0.4 mV); both stand in signoff/pending.
-- doc/crossings.rst (`make crossings`, extracted core, circuits of d29d81f): every binding row that the block benches hold is met at the seven crossings. An earlier run found startup failing at ff, 1.62 V, 85 C, where the core drew 19.6 and 21.5 uA with en low against the startup bench's 10 uA; the slice line drivers' pull-ups are now high-threshold devices, and the core draws 2.1 and 4.0 uA there.
-- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core): largest step 0.266 dB over 20 seeds at tt. It ran on an earlier commit, before the detector sinks, the comparator and the line drivers' pull-ups changed; the CI run's dac_step_mismatch row, the same bench and seeds on d29d81f, gives 0.259 to 0.269 dB.
+Longer records, each naming its run. The circuits and the layout are unchanged since each was made:
+
+- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, run at ea6ffba): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB. Mean less and plus three sigma: 13.68 to 16.21 dB at tt and 13.81 to 15.65 dB at ss_hot, inside 15 ± 2.5 dB but not inside the aim of 15 ± 1 dB. Three ss_hot seeds end at 11111, one of them at 14.47 dB: at ss_hot the top code gives only about 0.4 dB above 15 dB on the nominal core (plot below), so a low-gain sample runs out of code. The stage-1 bias's mismatch and the trim's reach at the end corners stand in signoff/pending.
+- doc/model_compare.rst (`make model-compare`, the model bench with the same eight seeds, extracted core, run at 1cd6c7f): model mean 14.89 dB and sigma 0.23 dB at tt, 14.90 dB and 0.23 dB at ss_hot, against 14.95 and 0.42 dB and 14.73 and 0.31 dB from the transistor trims. The two are compared by mean and sigma only: the model's decks and the trim deck draw different devices at one seed. The sampled noise column there is the spread between two draws, not the model's error; the nominal error is 0.17 dB at tt and 0.16 dB at ss_hot.
+- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, run at 566f297): all five cases pass. The plain trim, the low-range start, the re-trim from 11111 and the en toggle reach 01101 and 15.04 dB; the re-trim from 00000 reaches 01100 and 14.85 dB. The reference detector moves at most 0.34 mV between the bit-4 and bit-0 strobes (0.34 mV for the low-range start, 0.24 mV for the re-trim from 00000), inside detector_drift's 0.4 mV.
+- doc/crossings.rst (`make crossings`, extracted core, run at 207b05f): every binding row that the block benches hold is met at the seven crossings. An earlier run found startup failing at ff, 1.62 V, 85 C, where the core drew 19.6 and 21.5 uA with en low against the startup bench's 10 uA; the slice line drivers' pull-ups are now high-threshold devices, and the core draws 2.1 and 4.0 uA there.
+- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core, run at 207b05f): largest step 0.269 dB over 20 seeds at tt (seed 18).
 
 ![High-range gain against trim code](doc/dac_gain.png)
 
-The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core, circuits of d29d81f).
+The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core, run at e89828d).
 
 Failing rows, open cases and unbuilt parts stand in signoff/pending.
 
@@ -139,7 +149,7 @@ These targets run longer records outside CI and write them into doc/:
 | `make plots` | doc/dac_gain.png | Gain against code at the five corners |
 | `make datasheet RUN_NAME=...` | doc/datasheet.rst | The datasheet from the sign-off output in build/signoff (SIGNOFF_RUN) of a whole run, which RUN_NAME names, and the records in doc/ |
 | `make datasheet-plots` | doc/datasheet_*.png | The datasheet's S-parameter, noise, compression, trim and mismatch plots |
-| `make model-compare` | doc/model_compare.rst | The model bench with the trim-mismatch seeds at tt and ss_hot, set beside the transistor runs |
+| `make model-compare` | doc/model_compare.rst | The model bench with the trim-mismatch seeds at tt and ss_hot, set beside the transistor runs by mean and sigma |
 | `make flow` | build/flow | The stock OpenROAD flow on the controller (the flow bench runs it too) |
 | `make flow-plot` | doc/sar_controller.png | The routed controller from its GDS |
 
