@@ -35,6 +35,9 @@ def write_run(folder, gain="15.04"):
     for corner in CORNERS:
         trim = folder / "nemtrim" / "spec" / "trim" / corner
         trim.mkdir(parents=True)
+        startup = folder / "nemtrim" / "spec" / "startup" / corner
+        startup.mkdir(parents=True)
+        (startup / "run.log").write_text(f"t_ready_ns = {1200 + 100 * CORNERS.index(corner)}\n")
         (trim / "command.log").write_text("code = 13\ns21_high_db = 15.04\ngain_step_db = 12.1\n"
                                           "done_ns = 973.4\npower_mw = 18.6\ndrift_mv = 0.02\n")
         for name in [corner] + [f"{corner}_sample_{seed}" for seed in range(1, 17)]:
@@ -58,9 +61,10 @@ def test_datasheet_is_written_from_a_run(tmp_path, monkeypatch):
     assert "     - 15.04" in text
     assert "lna_core extracted, parallel fingers merged" in text
     assert "SIGNOFF PASS" in text
+    assert "within 1 % by 1.20 to 1.60 us" in text
 
 
-@pytest.mark.parametrize("damage", ["no values", "garbled value", "short trim log", "missing sample"])
+@pytest.mark.parametrize("damage", ["no values", "garbled value", "short trim log", "missing sample", "no startup log"])
 def test_datasheet_refuses_a_broken_run(tmp_path, monkeypatch, damage):
     print(f"a run with {damage} writes no datasheet")
     run = tmp_path / "run"
@@ -71,6 +75,8 @@ def test_datasheet_refuses_a_broken_run(tmp_path, monkeypatch, damage):
         (run / "nemtrim" / "spec" / "trim" / "ff_cold" / "command.log").write_text("code = 2\n")
     elif damage == "missing sample":
         (run / "nemtrim" / "spec" / "model" / "ss_cold_sample_16" / "command.log").unlink()
+    elif damage == "no startup log":
+        (run / "nemtrim" / "spec" / "startup" / "ss_hot" / "run.log").unlink()
     out = tmp_path / "datasheet.rst"
     monkeypatch.setattr(sys, "argv", ["datasheet", str(run), "--name", "a test run", "--out", str(out)])
     assert datasheet.main() == 1

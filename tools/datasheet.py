@@ -245,6 +245,13 @@ def checks_section(reports):
     return list_table(["Configuration", "Check", "Result", "Seconds"], rows)
 
 
+def ready_text(run, corners):
+    """The startup bench's t_ready over the corners, in us."""
+    ready = [log_figures(run / "nemtrim" / "spec" / "startup" / corner / "run.log", ["t_ready_ns"])["t_ready_ns"]
+             for corner in corners]
+    return ["%.2f to %.2f us" % (min(ready) / 1000, max(ready) / 1000)]
+
+
 def trim_section(run, corners):
     rows = []
     for corner in corners:
@@ -315,6 +322,7 @@ def main():
         figures, missing = figures_section(configs, values, corners)
         sections = {
             "RUN": [arguments.name],
+            "READY": ready_text(arguments.run, corners),
             "CHECKS": checks_section(reports),
             "FIGURES": figures,
             "TRIM": trim_section(arguments.run, corners),
