@@ -100,16 +100,22 @@ xrref iref nref vss sky130_fd_pr__res_high_po w=0.35 l=9.8 $ 10 kohm
 xnrefc nref iref nrefm vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
 xnref nrefm nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
 
-* 14 uA sink for the PMOS master, off when en is low
-xnsink nsm nref vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xnsinkc nsc iref nsm vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xnsw pref en nsc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 56 uA sink for the PMOS master, off when en is low
+xnsink nsm nref vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7
+xnsinkc nsc iref nsm vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7
+xnsw pref en nsc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * PMOS master, self-biased cascode at 7 uA a finger
-* The lvt devices keep the master's gate above 0.8 V at ss_cold, which the 14 uA sink needs.
-xrpm pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2 $ 20 kohm
-xpm pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpmc pbias pref pm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* The lvt devices keep the master's gate above 0.8 V at ss_cold, which the sink needs.
+* Eight fingers, because the lvt threshold mismatch of two moved the slice current enough to
+* give 0.2 dB of gain sigma at ff_cold. Four 20 kohm strips hold the cascode drop at the
+* master's four times larger current.
+xrpm0 pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2
+xrpm1 pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2
+xrpm2 pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2
+xrpm3 pbias pref vss sky130_fd_pr__res_high_po w=0.35 l=20.2
+xpm pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xpmc pbias pref pm vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xpup pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detector bias, 32 uA, so that the detector gate bias settles within 1 us of en

@@ -83,15 +83,57 @@ DAC ran out at ss_hot under mismatch
    0.45 dB at every corner: code 31 gives 15.42 dB at ss_hot and code 0 14.51 dB at ff_cold. The
    low-range compression point at ff_cold moved to -19.36 dBm.
 
-Stage-1 bias current varies with mismatch
-   Over seeds 1 to 10 at tt the stage-1 current ranged from 2.42 to 4.52 mA, and the midscale gain
-   over 20 seeds has a sigma of 0.51 dB (14.49 to 16.30 dB). The cause is the constant-gm cell's
-   single 2/0.15 um reference finger. Four times the cell cut the gain sigma to 0.19 dB but widened
-   the corner spread past the DAC, so it was not kept. The trim absorbs the gain, but the noise
-   figure over 10 seeds has a sigma of 0.20 dB. This is left open.
+Stage-1 bias current varied with mismatch
+   Over seeds 1 to 10 at tt the stage-1 current ranged from 2.42 to 4.52 mA (sigma over mean 15 %
+   over 20 seeds), and the midscale gain over 20 seeds on the extracted core had a sigma of 0.63 dB.
+   The cause was the constant-gm cell's single 2/0.15 um reference finger. The kit draws an nfet's
+   threshold mismatch as 3.36 mV·um over the root of its area, times 1.42 at L = 0.15 um, so that
+   finger carried a sigma near 11 mV, and it counted twice, once through the cell's loop and once
+   through the mirror into stage 1. The reference is now 20 fingers at the input's current
+   density, the wide branch carries a tenth of its current through a 1:10 PMOS mirror, and the
+   PMOS devices are 1 um long. On the extracted core the sigma over mean is 3.9 % over seeds 1 to
+   20 and 4.0 % over seeds 1 to 80 at tt. The cell and the cascode bias draw 0.71 mA, 0.65 mA
+   more than the old cell, and stage 1 itself draws 0.23 mA less at tt (see the supply note).
+
+Twelve reference fingers left 4.7 %
+   The first redesign used 12 reference fingers with a 1:4 PMOS mirror. Seeds 1 to 20 gave 3.8 %
+   on the schematic but 5.5 % on the extracted core, and 80 seeds gave 4.7 % on both: a 20-sample
+   sigma moves by about 16 % from one draw to the next, and the extracted netlist orders its
+   devices differently, so it draws differently. With the reference's own mismatch removed
+   (its mult raised, which only the mismatch term reads) the schematic gave 1.3 %, so the
+   reference still carried 4.5 % of it. Twenty fingers bring that to about 3.5 %.
+
+A multi-finger reference widened the corner spread
+   Four copies of the cell in parallel cut the stage-1 current sigma to 6 %, but the midscale gain
+   spread from ss_hot to ff_cold grew from 5.85 to 6.53 dB on the schematic. The kit scales a
+   corner's threshold shift by factors in 1/W and 1/(W·L) of the whole instance, so at ss and ff
+   the single 2 um reference shifted about 7 mV more than the 224 um input device. That
+   difference gave stage 1 about 9 % more current at ss_hot and less at ff_cold, against the
+   stage-2 gain. A reference of several fingers shifts as the input does, and loses it. The
+   supply fix below narrowed the spread by more than was lost.
+
+Stage-1 current followed the supply
+   With the cascode gate on vdd the input device's drain sat one gate-source drop below vdd, and
+   DIBL at L = 0.15 um moved the stage-1 current by 13 % for each 0.18 V (3.18, 3.63 and 4.09 mA
+   at 1.62, 1.8 and 1.98 V at tt). ff_cold, at 1.98 V, therefore ran 27 % above its current at
+   1.62 V, which widened the gain spread at its top end and cost compression there. The cascode
+   gate now comes from a stack of one input finger and one cascode finger fed from the cell, so
+   the input's drain sits at the reference's drain voltage, decoupled by a 4 pF MIM. The
+   midscale spread from ss_hot to ff_cold fell from 6.60 to 5.52 dB on the schematic, and the
+   ff_cold stage-1 current from 2.97 to 2.34 mA.
 
 Stage 2, slices and bias
 ------------------------
+
+Gain sigma at ff_cold from the slice bias
+   With the stage-1 bias matched, the midscale gain at ff_cold still had a sigma of 0.31 dB over
+   20 seeds on the schematic. Removing the mismatch of one group at a time (each device's mult
+   raised) put 0.20 dB on the constant-gm cell, 0.16 dB on the slice replica and its PMOS mirror,
+   and 0.20 dB on the PMOS master, whose two lvt fingers (16/0.5 um) carry a threshold sigma near
+   4 mV. The master is now eight fingers at the same 7 uA a finger, with its sink and cascode
+   resistor scaled with it, so every current that it mirrors is unchanged for 42 uA more. The
+   extracted core then gives 0.17 dB over seeds 1 to 20 and 0.27 dB over 40 other seeds at
+   ff_cold. The single replica finger stays: a second one costs 140 uA.
 
 PMOS replica master out of saturation at ss_cold
    The regular-threshold PMOS master of the slice replica left no drain headroom at 1.62 V and
@@ -352,6 +394,16 @@ Magic counts part of every MIM twice
 
 Benches
 -------
+
+Compression bench stopped at the operating point by hand
+   A hand run of the compression bench at ff_cold with a sampled header stopped in every seed on
+   a BSIM4 parameter check (u0 and Pclm negative) of the merged dg1 line pull-down, six 1 um
+   fingers as one device. ngspice had run without signoff's start-up file, which sets
+   ngbehavior=hsa. Without the hs mode ngspice picks a multi-finger device's model bin from its
+   total width (the 5 to 7 um bin here) while BSIM4 evaluates that bin at the finger width, where
+   its mobility is negative. Through signoff the bench runs in every seed. The project's ngspice
+   runner now refuses a log whose compatibility note lacks the hs and a modes, so a bench run
+   without them stops by name instead of on a parameter check, or on wrong models.
 
 Re-trim cases measured the wrong trim
    The first run of ``make trim-cases`` failed both re-trim cases with codes 00001 and 11110.

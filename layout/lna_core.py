@@ -9,10 +9,13 @@ import klayout.db as db
 MOSFETS = {
     "xstage1.xinput": ("nfet", 224, 0.15, 112),
     "xstage1.xcascode": ("nfet", 224, 0.15, 112),
-    "xgmbias.xreference": ("nfet", 2, 0.15, 1),
-    "xgmbias.xwide": ("nfet", 25, 0.5, 5),
-    "xgmbias.xmirror_diode": ("pfet", 20, 0.5, 4),
-    "xgmbias.xmirror_out": ("pfet", 20, 0.5, 4),
+    "xgmbias.xreference": ("nfet", 40, 0.15, 20),
+    "xgmbias.xwide": ("nfet", 50, 0.5, 10),
+    "xgmbias.xmirror_diode": ("pfet", 40, 1, 8),
+    "xgmbias.xmirror_out": ("pfet", 400, 1, 80),
+    "xgmbias.xcasc_source": ("pfet", 20, 1, 4),
+    "xgmbias.xcasc_replica": ("nfet", 2, 0.15, 1),
+    "xgmbias.xinput_replica": ("nfet", 2, 0.15, 1),
     "xgmbias.xinvert_p": ("pfet", 1, 0.15, 1),
     "xgmbias.xinvert_n": ("nfet", 1, 0.15, 1),
     "xgmbias.xoff_gate": ("nfet", 1, 0.15, 1),
@@ -41,11 +44,11 @@ MOSFETS = {
     "xstage2.xdc5": ("nfet", 480, 0.15, 96),
     "xbias.xnrefc": ("nfet", 20, 1, 10),
     "xbias.xnref": ("nfet", 20, 1, 10),
-    "xbias.xnsink": ("nfet", 14, 1, 7),
-    "xbias.xnsinkc": ("nfet", 14, 1, 7),
-    "xbias.xnsw": ("nfet", 2, 0.15, 1),
-    "xbias.xpm": ("pfet_lvt", 16, 0.5, 2),
-    "xbias.xpmc": ("pfet_lvt", 16, 0.5, 2),
+    "xbias.xnsink": ("nfet", 56, 1, 28),
+    "xbias.xnsinkc": ("nfet", 56, 1, 28),
+    "xbias.xnsw": ("nfet", 8, 0.15, 4),
+    "xbias.xpm": ("pfet_lvt", 64, 0.5, 8),
+    "xbias.xpmc": ("pfet_lvt", 64, 0.5, 8),
     "xbias.xpup": ("pfet", 1, 0.15, 1),
     "xbias.xpr": ("pfet_lvt", 160, 0.5, 20),
     "xbias.xprc": ("pfet_lvt", 160, 0.5, 20),
@@ -83,18 +86,23 @@ CAPACITORS = {
     "xstage2.xcin": (90, 90),
     "xstage2.xcout": (63, 63),
     "xbias.xcvg2": (32, 32),
+    "xgmbias.xdecouple": (45, 45),
 }
 RESISTORS = {
     "xstage1.xbias": (0.35, 4.05),
-    "xstage1.xload": (7, 1.45),
-    "xgmbias.xdegen": (1, 10),
+    "xstage1.xload": (7, 1.61),
+    "xgmbias.xdegen0": (1, 10),
+    "xgmbias.xdegen1": (1, 10),
     "xstage2.xrfeed": (0.35, 9.8),
     "xstage2.xrterm0": (5.73, 2.24),
     "xstage2.xrterm1": (5.73, 2.24),
     "xstage2.xrterm2": (5.73, 2.24),
     "xstage2.xrterm3": (5.73, 2.24),
     "xbias.xrref": (0.35, 9.8),
-    "xbias.xrpm": (0.35, 20.2),
+    "xbias.xrpm0": (0.35, 20.2),
+    "xbias.xrpm1": (0.35, 20.2),
+    "xbias.xrpm2": (0.35, 20.2),
+    "xbias.xrpm3": (0.35, 20.2),
 }
 
 PORTS = ["vdd", "vss", "iref", "en", "rng", "c0", "c1", "c2", "c3", "c4",
@@ -107,7 +115,7 @@ RF_NETS = ["gate", "s1", "g1", "d1", "g2", "d2", "out"]
 # Bias nets whose columns sit next to the supply columns
 # In alphabetical order the master's gates ran beside rngb and ogs4, whose swings kicked the
 # detector bias by 2 mV at every range and code change.
-QUIET_NETS = ["pbias", "pref", "pgate", "vb1", "source", "vg2", "nref", "iref", "idet"]
+QUIET_NETS = ["pbias", "pref", "pgate", "vb1", "vc1", "rep", "source", "vg2", "nref", "iref", "idet"]
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -484,6 +492,7 @@ def build_rows():
     row.cap("xstage1.xblock", "g1 gate")
     row.cap("xstage1.xtank", "d1 vdd")
     row.cap("xbias.xcvg2", "vg2 vss")
+    row.cap("xgmbias.xdecouple", "vc1 vss")
     rows.append(row)
 
     row = Row("resistors", gap=2.0)
@@ -492,19 +501,35 @@ def build_rows():
     row.res("xstage2.xrfeed", "vg2 g2")
     for index in range(4):
         row.res("xstage2.xrterm%d" % index, "d2 vdd")
-    row.res("xgmbias.xdegen", "source vss")
+    for name in sorted(name for name in RESISTORS if name.startswith("xgmbias.xdegen")):
+        row.res(name, "source vss")
     row.res("xbias.xrref", "iref nref")
-    row.res("xbias.xrpm", "pbias pref")
+    for name in sorted(name for name in RESISTORS if name.startswith("xbias.xrpm")):
+        row.res(name, "pbias pref")
     rows.append(row)
 
-    # Stage 1 with its reference finger between end dummies
+    # Split the reference about the input device, between end dummies
+    # Keep both halves at one finger width, because LVS and nemtrim.fingers merge only identical
+    # parallel fingers into the one reference device.
     row = Row("stage1", "nfet")
-    dummy = ("nfet", 2, 0.15, 1)
+    kind, width, length, fingers = MOSFETS["xstage1.xinput"]
+    dummy = (kind, width / fingers, length, 1)
+    kind, width, length, fingers = MOSFETS["xgmbias.xreference"]
+    first = fingers // 2
+    halves = [(kind, width / fingers * first, length, first),
+              (kind, width / fingers * (fingers - first), length, fingers - first)]
     row.mos("dummy", "vss vss vss", dummy)
+    row.mos("xgmbias.xreference", "vb1 vb1 vss", halves[0])
     row.mos("xstage1.xinput", "mid gate s1", packed=True)
-    row.mos("xgmbias.xreference", "vb1 vb1 vss")
+    row.mos("xgmbias.xreference", "vb1 vb1 vss", halves[1])
     row.mos("dummy", "vss vss vss", dummy)
-    row.mos("xstage1.xcascode", "d1 vdd mid", packed=True)
+
+    # Stack the bias replica beside the cascode
+    row.mos("xstage1.xcascode", "d1 vc1 mid", packed=True)
+    row.mos("xgmbias.xcasc_replica", "vc1 vc1 rep")
+    row.mos("xgmbias.xinput_replica", "rep rep vss")
+
+    # Place the rest of the constant-gm cell
     row.mos("xgmbias.xwide", "pgate vb1 source")
     row.mos("xgmbias.xinvert_n", "enb_gm en vss")
     row.mos("xgmbias.xoff_gate", "vb1 enb_gm vss")
@@ -552,14 +577,18 @@ def build_rows():
 
     rows.append(driver_row("drivers_n", "nfet", LINE_DOWN, "vss"))
 
-    # Bias mirror, its master beside the replica, and the constant-gm mirror
-    row = Row("bias_p", "pfet")
+    # Constant-gm mirror in a row of its own, which keeps the core near square
+    row = Row("gm_p", "pfet")
     row.mos("xgmbias.xmirror_diode", "pgate pgate vdd")
     row.mos("xgmbias.xmirror_out", "vb1 pgate vdd")
+    row.mos("xgmbias.xcasc_source", "vc1 pgate vdd")
     row.mos("xgmbias.xinvert_p", "enb_gm en vdd")
     row.mos("xgmbias.xoff_mirror", "pgate en vdd")
     row.mos("xgmbias.xstart_pull", "kick enb_gm vdd")
-    row.skip(1.5)
+    rows.append(row)
+
+    # Bias mirror, its master beside the replica
+    row = Row("bias_p", "pfet")
     row.mos("xbias.xpi", "pi pbias vdd")
     row.mos("xbias.xpic", "idet pref pi")
     row.mos("xbias.xpmc", "pbias pref pm")

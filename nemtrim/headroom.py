@@ -15,7 +15,7 @@ FINGERS_A_ROLE = 4
 # role: (gate, drain, source), as nets of lna_core
 ROLES = {
     "stage-1 input": ("xstage1_gate", "xstage1_mid", "s1"),
-    "stage-1 cascode": ("vdd", "d1", "xstage1_mid"),
+    "stage-1 cascode": ("vc1", "d1", "xstage1_mid"),
     "slice input": ("xstage2_g2", "xstage2_x5", "vss"),
     "output cascode": ("og5", "d2", "xstage2_x5"),
     "dump cascode": ("dg5", "vdd", "xstage2_x5"),

@@ -12,6 +12,8 @@ class SpiceOutputError(RuntimeError):
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+COMPATIBILITY = re.compile(r"Note: (?:Compatibility modes selected:(.*)|No compatibility mode selected!)")
+KIT_MODES = ("hs", "a")
 
 
 def read_figures(text, names):
@@ -84,9 +86,37 @@ def run(deck, workdir, log_name=None, timeout_minutes=40):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout_minutes * 60)
     text = log.read_text()
+    modes = compatibility_modes(text)
+    if modes is not None:
+        check_modes(modes, deck.name, log)
     if result.returncode != 0:
         raise SpiceOutputError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
     for marker in ("Error:", "error:", "Fatal", "singular matrix", "Timestep too small"):
         if marker in text:
             raise SpiceOutputError(f"ngspice reported '{marker}' on {deck.name}; see {log}")
+    if modes is None:
+        raise SpiceOutputError(f"ngspice printed no compatibility mode for {deck.name}; see {log}")
     return text
+
+
+def compatibility_modes(text):
+    """The compatibility modes that ngspice noted in a log, or None where it noted none."""
+    notes = COMPATIBILITY.findall(text)
+    if not notes:
+        return None
+    return set.intersection(*(set(note.split()) for note in notes))
+
+
+def check_modes(modes, deck_name, log):
+    """Refuse a run made without the kit's compatibility modes.
+
+    Without them ngspice picks a multi-finger device's model bin from its total width, while
+    BSIM4 evaluates that bin at the finger width. A merged 6 x 1 um device then lands in the 5 to
+    7 um bin and fails the parameter check, and milder cases run on with wrong models.
+    """
+    missing = [mode for mode in KIT_MODES if mode not in modes]
+    if missing:
+        raise SpiceOutputError(
+            f"ngspice ran {deck_name} without the compatibility modes {' '.join(missing)} that "
+            f"'set ngbehavior=hsa' gives. Run the bench through signoff, or point SPICE_USERINIT_DIR "
+            f"at the spice folder of a signoff run. See {log}")

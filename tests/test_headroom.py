@@ -27,7 +27,7 @@ def test_extracted_devices(cases):
 def test_turned_device_found(cases):
     print("a merged device whose drain is named as its source still fills its role")
     text = (cases / "headroom_extracted.spice").read_text().replace(
-        "X2 d1 vdd xstage1_mid vss", "X2 xstage1_mid vdd d1 vss")
+        "X2 d1 vc1 xstage1_mid vss", "X2 xstage1_mid vc1 d1 vss")
     chosen = headroom.role_devices(text)
     assert chosen["stage-1 cascode"] == [f"{CORE}.x2.msky130_fd_pr__nfet_01v8"]
 

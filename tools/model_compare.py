@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "model_compare.rst"
 TRANSISTOR_RECORD = ROOT / "doc" / "trim_mismatch.rst"
 OUT = ROOT / "build" / "signoff" / "model-compare"
-CORNERS = ("tt", "ss_hot")
+CORNERS = ("tt", "ss_hot", "ff_cold")
 SAMPLES = 8
 FIGURES = ("code_reached", "post_trim_gain_db", "threshold_db", "slope_mv_db", "nf_error_db", "model_nf_db",
            "amp_nf_db")

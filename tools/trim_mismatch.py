@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-circuit trim with mismatch at tt and ss_hot, recorded in doc/trim_mismatch.rst."""
+"""Whole-circuit trim with mismatch at tt, ss_hot and ff_cold, recorded in doc/trim_mismatch.rst."""
 import datetime
 import os
 import re
@@ -12,9 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "trim_mismatch.rst"
 OUT = ROOT / "build" / "signoff" / "trim-mismatch"
-CORNERS = ("tt", "ss_hot")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+POWER_LIMIT = 20.0
 SAMPLES = 8
-FIGURES = ("code", "s21_high_db", "gain_step_db", "done_ns", "drift_mv", "vdo_move_mv")
+FIGURES = ("code", "s21_high_db", "gain_step_db", "done_ns", "drift_mv", "vdo_move_mv", "power_mw")
 NETLIST = "schematic" if "--schematic" in sys.argv else "extracted core"
 JOBS = os.environ.get("TRIM_JOBS", "8")
 
@@ -72,21 +73,29 @@ def main():
         lines += [corner, "-" * len(corner), "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Seed", "     - Code", "     - S21 high (dB)", "     - Step (dB)",
-                  "     - done (ns)", "     - vdr drift (mV)", "     - vdo move (mV)"]
+                  "     - done (ns)", "     - vdr drift (mV)", "     - vdo move (mV)", "     - Power (mW)"]
         for sample, figures, _, error in rows:
             if figures:
                 lines += [f"   * - {sample}", f"     - {int(figures['code']):05b}",
                           f"     - {figures['s21_high_db']:.2f}", f"     - {figures['gain_step_db']:.2f}",
                           f"     - {figures['done_ns']:.1f}", f"     - {figures['drift_mv']:.2f}",
-                          f"     - {figures['vdo_move_mv']:.2f}"]
+                          f"     - {figures['vdo_move_mv']:.2f}", f"     - {figures['power_mw']:.2f}"]
             else:
-                lines += [f"   * - {sample}", f"     - failed: {error}", "     -", "     -", "     -", "     -", "     -"]
+                lines += [f"   * - {sample}", f"     - failed: {error}"] + ["     -"] * 6
         lines.append("")
         if gains.size == SAMPLES:
             mean, sigma = gains.mean(), gains.std(ddof=1)
             lines += [f"Mean {mean:.2f} dB, sigma {sigma:.2f} dB, mean less and plus three sigma "
                       f"{mean - 3 * sigma:.2f} and {mean + 3 * sigma:.2f} dB.", ""]
             spread_ok &= 12.5 <= mean - 3 * sigma and mean + 3 * sigma <= 17.5
+            outside = [sample for sample, figures, _, _ in rows if figures and not 14 <= figures["s21_high_db"] <= 16]
+            lines += [f"Samples outside 15 ± 1 dB: {', '.join(map(str, outside)) or 'none'}.", ""]
+            if corner == "tt":
+                powers = [(sample, figures["power_mw"]) for sample, figures, _, _ in rows if figures]
+                worst = max(powers, key=lambda item: item[1])
+                over = [f"seed {sample} ({power:.2f} mW)" for sample, power in powers if power > POWER_LIMIT]
+                lines += [f"Power at the trimmed code: at most {worst[1]:.2f} mW (seed {worst[0]}) against "
+                          f"the specification's {POWER_LIMIT:.0f} mW; above it: {', '.join(over) or 'none'}.", ""]
         else:
             lines += [f"Only {gains.size} of {SAMPLES} samples gave figures.", ""]
             spread_ok = False
