@@ -84,16 +84,17 @@ DAC ran out at ss_hot under mismatch
    low-range compression point at ff_cold moved to -19.36 dBm.
 
 Stage-1 bias current varied with mismatch
-   Over seeds 1 to 10 at tt the stage-1 current ranged from 2.42 to 4.52 mA (sigma over mean 15 %
-   over 20 seeds), and the midscale gain over 20 seeds on the extracted core had a sigma of 0.63 dB.
-   The cause was the constant-gm cell's single 2/0.15 um reference finger. The kit draws an nfet's
-   threshold mismatch as 3.36 mV·um over the root of its area, times 1.42 at L = 0.15 um, so that
-   finger carried a sigma near 11 mV, and it counted twice, once through the cell's loop and once
-   through the mirror into stage 1. The reference is now 20 fingers at the input's current
-   density, the wide branch carries a tenth of its current through a 1:10 PMOS mirror, and the
-   PMOS devices are 1 um long. On the extracted core the sigma over mean is 3.9 % over seeds 1 to
-   20 and 4.0 % over seeds 1 to 80 at tt. The cell and the cascode bias draw 0.71 mA, 0.65 mA
-   more than the old cell, and stage 1 itself draws 0.23 mA less at tt (see the supply note).
+   Over seeds 1 to 10 at tt the stage-1 current ranged from 2.42 to 4.52 mA (sigma over mean
+   15 % over 20 seeds), and the midscale gain over 20 seeds on the extracted core had a sigma of
+   0.63 dB. The cause was the constant-gm cell's single 2/0.15 um reference finger. The kit
+   draws an nfet's threshold mismatch as 3.36 mV·um over the root of its area, times 1.42 at
+   L = 0.15 um, so that finger carried a sigma near 11 mV, and it counted twice, once through
+   the cell's loop and once through the mirror into stage 1. The reference is now 20 fingers at
+   the input's current density, the wide branch carries a tenth of its current through a 1:10
+   PMOS mirror, and the PMOS devices are 1 um long. On the extracted core of a1dfb15 the sigma
+   over mean at tt is 3.0 % over seeds 1 to 20 (the sign-off run) and 3.9 % over seeds 1 to 80,
+   3.14 to 3.85 mA. The cell and the cascode bias draw 0.71 mA, 0.65 mA more than the old cell,
+   and stage 1 itself draws 0.23 mA less at tt (see the supply note).
 
 Twelve reference fingers left 4.7 %
    The first redesign used 12 reference fingers with a 1:4 PMOS mirror. Seeds 1 to 20 gave 3.8 %
@@ -166,13 +167,22 @@ Narrow slices compressed early
    4 um slices at the old current gave -19.55 dBm at ff_cold, 1.6 dB worse than their gain
    explains, because they run near velocity saturation. The slices are 3.5 um at 140 uA.
 
-Top code short at ss_hot under mismatch (open)
-   ``make trim-mismatch`` at ss_hot (extracted core, 8 seeds) ends three seeds at 11111, one of
-   them at 14.47 dB. On the nominal core ss_hot trims to code 27 or 28 and code 31 gives only
-   about 15.4 dB (``make plots``), so a sample whose gain is 0.5 dB low runs out of code. The
-   spread still lies inside 15 ± 2.5 dB at three sigma, but not inside the aim of 15 ± 1 dB.
-   Not mended yet: the span would have to move up by about half a dB at ss_hot without pushing
-   ff_cold's code 2 below 0.
+Samples ran out of code at the end corners
+   ``make trim-mismatch`` at ss_hot (extracted core, 8 seeds, circuits of ea6ffba) ended three
+   seeds at 11111, one of them at 14.47 dB, and 20 samples of the dac bench on the circuits of
+   b60f360 gave code 11111 at ss_hot a mean less three sigma of 14.27 dB and code 00000 at
+   ff_cold a mean plus three sigma of 17.65 dB. Both rows together need six sigma of the end
+   corners' untrimmed gain to fit in about 1.9 dB of code. The untrimmed gain's sigma was
+   0.42 dB at ss_hot and 0.95 dB at ff_cold, from the stage-1 bias mismatch, so no centring
+   could hold both. With the bias matched, the cascode gate taken from the replica stack and the
+   eight-finger master (notes above), the sigma is 0.09 dB at ss_hot and 0.17 dB at ff_cold over
+   seeds 1 to 20, and the nominal midscale spread from ss_hot to ff_cold is 4.68 dB, down from
+   5.01 dB. The matched cell left stage 1 about 0.2 mA lighter at tt, so the stage-1 load went
+   from 127 to 134 ohm (strip length 1.45 to 1.61 um), which brings the nominal tt trim back
+   to code 01101. The extracted core then gives 15.08 dB for code 11111 at ss_hot and 14.72 dB
+   for code 00000 at ff_cold at three sigma (``signoff run signoff/nemtrim.toml`` on a fresh
+   clone of a1dfb15), and the low-range compression point at ff_cold is -19.05 dBm on the
+   nominal sample and -18.65 to -19.30 dBm over 8 seeds.
 
 Trim loop
 ---------
@@ -315,6 +325,16 @@ Reference detector moved by range and code changes
    by 0.02 mV, so the coupling was in the drawing (the drawn core's note on bias columns below).
    With the bias columns moved, ``make trim-cases`` passes every case: the reference detector
    moves 0.34 mV in the low-range start and 0.24 mV in the re-trim from 00000.
+
+Power above 20 mW on a sample trimmed high (open)
+   ``make trim-mismatch`` on the circuits of a1dfb15 trims tt seed 7 to code 10010, 0.75 dB
+   high, and that sample draws 20.42 mW at its code against 20 mW; the other seven draw 18.43
+   to 19.67 mW. The matched stage-1 bias draws 0.88 mW more at tt than the one-finger cell did,
+   which left the nominal trim at 19.51 mW, and each code above it adds about 0.2 mW, so a
+   sample trimmed more than about two codes high passes the limit. The post-trim sigma of
+   0.40 dB at tt is about 1.5 codes, twice what the decision bench's 0.18 dB gives. Not mended
+   yet: the power needs about 0.7 mW more margin, or the trim deck's decision spread has to
+   come down to the decision bench's.
 
 Controller
 ----------

@@ -334,7 +334,7 @@ def trim_plot():
     save(figure, DOC / "datasheet_trim.png")
 
 
-MISMATCH_CORNERS = ("tt", "ss_hot")
+MISMATCH_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def list_rows(lines):
@@ -395,8 +395,9 @@ def mismatch_plot():
     for limit in (12.5, 17.5):
         axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1,
                      label="12.5 and 17.5 dB" if limit == 12.5 else None)
-    for offset, (corner, colour) in zip((-0.15, 0.15), (("tt", "tab:blue"), ("ss_hot", "tab:orange"))):
-        for shift, (source, gains, marker) in zip((-0.05, 0.05), (("transistors", transistors, "o"),
+    colours = ("tab:blue", "tab:orange", "tab:green")
+    for offset, corner, colour in zip((-0.2, 0.0, 0.2), MISMATCH_CORNERS, colours):
+        for shift, (source, gains, marker) in zip((-0.04, 0.04), (("transistors", transistors, "o"),
                                                                  ("model", models, "x"))):
             seeds, values = np.array(gains[corner]).T
             axes.plot(seeds + offset + shift, values, marker, color=colour, label=f"{corner}, {source}")
@@ -408,7 +409,7 @@ def mismatch_plot():
     axes.set_ylabel("post-trim high-range gain (dB)")
     axes.set_title("Post-trim gain under mismatch: trim bench and model", fontsize=11)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8, ncol=2, loc="lower center")
+    axes.legend(fontsize=7, ncol=3, loc="lower center")
     figure.tight_layout()
     save(figure, DOC / "datasheet_mismatch.png")
 

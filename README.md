@@ -41,7 +41,7 @@ refin ---------------------------> detector pair <------------------------------
 
 ## Trimming
 
-1. Raise en and wait t_ready, 1.7 us. The startup bench gives 0.98 to 1.58 us over the five corners in the run named under Results, set by the supply current settling within 1 %. The detectors settle within 1 us with both tones applied, and the trim bench starts its trim 1 us after en, earlier than you need to.
+1. Raise en and wait t_ready, 1.7 us. The startup bench gives 0.94 to 1.55 us over the five corners in the run named under Results, set by the supply current settling within 1 %. The detectors settle within 1 us with both tones applied, and the trim bench starts its trim 1 us after en, earlier than you need to.
 2. Apply -30 dBm at 2.44 GHz to rfin and -15 dBm, coherent, to refin.
 3. Raise trim_start just after a rising clk edge. The next rising edge is E0.
 4. Keep both tones until done rises, 19.5 periods (975 ns) later.
@@ -52,69 +52,76 @@ The controller decides the five bits MSB first in a trial register, four clocks 
 
 ![lna_core as drawn](doc/lna_core.png)
 
-layout/lna_core.py draws lna_core from the kit's layers with klayout.db: the stage-1 device and cascode with their MIMs and resistors, the constant-gm cell, the stage-2 slice groups with their output and dump cascodes in a common-centroid array with the slice replica and end dummies, the PMOS master beside its replica, the slice drivers and the coupling MIMs, each row in a guard ring. The core is 267 by 391 um. It passes the kit's KLayout DRC and Magic's full DRC with no error and matches its schematic in LVS (`signoff run signoff/lna_core.toml`). The coils, pad and ESD stay outside.
+layout/lna_core.py draws lna_core from the kit's layers with klayout.db: the stage-1 device and cascode with their MIMs and resistors, the constant-gm cell with its 20 reference fingers split on either side of the stage-1 device between dummies, the stage-2 slice groups with their output and dump cascodes in a common-centroid array with the slice replica and end dummies, the PMOS master beside its replica, the slice drivers and the coupling MIMs, each row in a guard ring. The core is 324 by 406 um. It passes the kit's KLayout DRC and Magic's full DRC with no error and matches its schematic in LVS (`signoff run signoff/lna_core.toml`). The coils, pad and ESD stay outside.
 
 Magic extracts the core finger by finger, about 1,200 devices, and the whole-circuit trim on that netlist took about an hour a corner. The benches therefore simulate the same capacitance-only extraction with its parallel fingers merged into multi-finger devices (nemtrim/fingers.py), which keeps every extracted capacitor and takes about as long as the schematic. The core's own noise row (signoff/lna_core.toml) simulates Magic's netlist as it is.
 
 ## Results
 
-Figures on the extracted core come from `signoff run signoff/lna_core.toml` and `signoff run signoff/nemtrim.toml` on a fresh clone of commit 83b3e2b (2026-12-23, after `make all`; 31 s and 1,372 s of wall time alone on 8 cores), the two runs that .ci/run makes. Both ended in SIGNOFF PASS: spec 25 of 25 items and faults 3 of 3 for nemtrim, and DRC, LVS, extraction, spec and the planted layout fault for lna_core. That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. doc/datasheet.rst, generated from the same run by `make datasheet`, gives every row with its source.
+Figures on the extracted core come from `signoff run signoff/lna_core.toml` and `signoff run signoff/nemtrim.toml` on a fresh clone of commit a1dfb15 (2026-12-24, after `make all`; 35 s and 1,458 s of wall time alone on 8 cores), the two runs that .ci/run makes. Both ended in SIGNOFF PASS: spec 28 of 28 items and faults 3 of 3 for nemtrim, and DRC, LVS, extraction, spec and the planted layout fault for lna_core. That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. doc/datasheet.rst, generated from the same run by `make datasheet`, gives every row with its source.
 
-The last column comes from the core's schematic, which carries no wire-load estimates: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of d29d81f. The circuit files have changed since only in their comments and in putting the bias master into a subcircuit of its own, with the same devices and sizes; the schematic runs were not repeated. The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
+The last column comes from the core's schematic, which carries no wire-load estimates: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel stage1 --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of a1dfb15 (2026-12-24). The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
 
 | Row | Limit | tt | ss_hot | ss_hot_rhigh | ss_cold | ff_cold | Schematic |
 |---|---|---|---|---|---|---|---|
-| function_typical | 14 to 16 dB, tt | 15.04 |  |  |  |  | 14.83 (tt) |
-| gain_high | 14 to 16 dB | 15.04 | 14.85 | 14.95 | 15.15 | 15.10 | 14.83 (tt) |
-| gain_step | 10 to 14 dB | 12.15 | 12.06 | 11.94 | 12.05 | 12.30 | 12.26 (tt) |
+| function_typical | 14 to 16 dB, tt | 15.01 |  |  |  |  | 14.79 (tt) |
+| gain_high | 14 to 16 dB | 15.01 | 14.96 | 14.91 | 14.96 | 14.97 | 14.79 (tt) |
+| gain_step | 10 to 14 dB | 12.14 | 12.07 | 11.95 | 12.05 | 12.29 | 12.26 (tt) |
 | done_time | at most 1000 ns | 973.4 | 973.6 | 973.6 | 973.7 | 973.4 | 973.4 (tt) |
-| power | at most 20 mW, tt | 18.63 |  |  |  |  | 18.62 (tt) |
-| detector_drift | at most 0.4 mV | 0.021 | 0.013 | 0.001 | 0.053 | 0.099 | 0.006 (tt) |
+| power | at most 20 mW, tt | 19.51 |  |  |  |  | 19.51 (tt) |
+| detector_drift | at most 0.4 mV | 0.019 | 0.021 | 0.008 | 0.051 | 0.089 | 0.006 (tt) |
 | startup | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 |
-| noise_figure | at most 5.0 dB | 2.98 | 3.65 | 4.03 | 2.65 | 2.35 | 3.65 (ss_hot_rhigh) |
-| input_match | at most -8 dB | -14.8 | -14.8 | -11.8 | -12.4 | -12.1 | -11.5 (ss_hot) |
+| noise_figure | at most 5.0 dB | 3.05 | 3.73 | 4.18 | 2.74 | 2.54 | 3.77 (ss_hot_rhigh) |
+| input_match | at most -8 dB | -13.9 | -14.3 | -11.0 | -11.5 | -10.9 | -11.6 (ss_hot) |
 | stability | at least 1.0 | 1.038 | 1.033 | 1.045 | 1.045 | 1.044 | 1.031 (ss_hot) |
-| compression | at least -20 dBm | -17.8 | -16.8 | -17.0 | -18.6 | -19.4 | -19.1 (ff_cold) |
-| dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.264 | 0.261 | 0.262 | 0.268 (ff_cold) |
-| trim_level_linearity | at most 0.2 dB | 0.060 | 0.043 | 0.068 | 0.087 | 0.090 | 0.048 (ff_cold) |
-| detector_settling | at most 25 ns | 16.8 | 17.6 | 20.8 | 16.5 | 15.8 | no core in the bench |
-| comparator_decision | at most 10 ns | 1.76 | 2.40 | 2.86 | 4.60 | 1.27 | no core in the bench |
-| noise_figure_stretch | at most 3.5 dB, tt (stretch) | 2.98 |  |  |  |  | 3.65 (ss_hot_rhigh) |
-| input_match_stretch | at most -12 dB, tt (stretch) | -14.8 |  |  |  |  | -11.5 (ss_hot) |
-| untrimmed_gain | reported | 15.61 | 13.07 | 14.44 | 16.72 | 18.08 | 15.39, 12.54, 14.69, 17.03, 18.38 |
-| dac_span | reported | 5.86 | 5.89 | 5.87 | 5.85 | 5.81 | 5.86, 5.87, 5.88, 5.87, 5.87 |
+| compression | at least -20 dBm | -17.8 | -16.8 | -16.9 | -18.4 | -19.1 | -18.6 (ff_cold) |
+| dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.263 | 0.261 | 0.262 | 0.268 (ff_cold) |
+| trim_level_linearity | at most 0.2 dB | 0.060 | 0.043 | 0.067 | 0.085 | 0.083 | 0.040 (ss_cold) |
+| detector_settling | at most 25 ns | 16.8 | 17.4 | 20.8 | 16.6 | 15.7 | no core in the bench |
+| comparator_decision | at most 10 ns | 1.76 | 2.40 | 2.85 | 4.59 | 1.27 | no core in the bench |
+| noise_figure_stretch | at most 3.5 dB, tt (stretch) | 3.05 |  |  |  |  | 2.84 (tt) |
+| input_match_stretch | at most -12 dB, tt (stretch) | -13.9 |  |  |  |  | -14.5 (tt) |
+| untrimmed_gain | reported | 15.58 | 13.02 | 14.23 | 16.54 | 17.70 | 15.35, 12.45, 14.50, 16.88, 18.00 |
+| dac_span | reported | 5.85 | 5.89 | 5.86 | 5.85 | 5.80 | 5.85, 5.87, 5.88, 5.87, 5.87 |
 
-In that run the trims reached codes 13 (tt), 27 (ss_hot), 19 (ss_hot_rhigh), 8 (ss_cold) and 2 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 13 as well. The detector and comparator benches use no extracted netlist (they take their bias from the bias master's schematic), so their figures are the same on either netlist.
+In that run the trims reached codes 13 (tt), 28 (ss_hot), 20 (ss_hot_rhigh), 8 (ss_cold) and 3 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 13 as well. The detector and comparator benches use no extracted netlist (they take their bias from the bias master's schematic), so their figures are the same on either netlist. The stage1 bench gives the stage-1 current of the nominal sample on the schematic as 3.41 mA at tt, and 2.34 mA (ff_cold) to 4.40 mA (ss_hot) over the five corners, as the constant-gm bias sets it; on the extracted core the sign-off run draws it at tt only, under mismatch (stage1_current below).
 
 Mismatch, model and controller rows from the same run:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.23 (tt), 0.26 (ss_hot), 0.23 (ss_hot_rhigh), 0.22 (ss_cold), 0.23 (ff_cold) |
-| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.54 mV, mean 0.16 mV |
-| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.52 mV, mean -0.02 mV |
-| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.259 to 0.269 dB |
-| model_noise_agreement | model.nf_error_db, nominal | at most 0.5 dB | 0.17 (tt), 0.16 (ss_hot), 0.28 (ss_hot_rhigh), 0.20 (ss_cold), 0.17 (ff_cold) |
-| model_trim_spread | model.post_trim_gain_db, mean less and plus three sigma of 16 seeds | 12.5 to 17.5 dB | 13.94 to 15.63 (tt), 14.00 to 15.63 (ss_hot), 13.86 to 15.68 (ss_hot_rhigh), 13.99 to 15.60 (ss_cold), 13.38 to 17.08 (ff_cold) |
+| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.18 (tt), 0.22 (ss_hot), 0.18 (ss_hot_rhigh), 0.17 (ss_cold), 0.17 (ff_cold) |
+| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.44 mV, mean -0.20 mV |
+| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.56 mV, mean -0.04 mV |
+| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.259 to 0.280 dB |
+| stage1_current | stage1.current_ma, sigma over mean of 20 seeds at tt | at most 0.05 | 0.030 |
+| trim_reach_top | dac.s21_code31_db at ss_hot, mean less three sigma of 20 seeds | at least 14.5 dB | 15.08 dB |
+| trim_reach_bottom | dac.s21_code0_db at ff_cold, mean plus three sigma of 20 seeds | at most 15.5 dB | 14.72 dB |
+| untrimmed_gain_sigma | dac.gain_midscale_db, sigma of 20 seeds | reported | 0.12 (tt), 0.09 (ss_hot), 0.17 (ff_cold) dB |
+| model_noise_agreement | model.nf_error_db, nominal | at most 0.5 dB | 0.18 (tt), 0.17 (ss_hot), 0.30 (ss_hot_rhigh), 0.21 (ss_cold), 0.19 (ff_cold) |
+| model_trim_spread | model.post_trim_gain_db, mean less and plus three sigma of 16 seeds | 12.5 to 17.5 dB | 14.06 to 15.77 (tt), 13.79 to 16.16 (ss_hot), 13.91 to 15.96 (ss_hot_rhigh), 14.15 to 15.68 (ss_cold), 14.30 to 15.51 (ff_cold) |
 | logic_bench, logic_reset | controller bench failures | at most 0 | 0, 0 |
 | logic_done_time | controller bench | at most 1000 ns | 975 ns |
 | flow_violations, slack_slow, slack_fast | stock OpenROAD flow on the controller | 0; at least 0 ns | 0; 0.50 ns; 0.15 ns |
 
-The planted faults were each caught: the DAC's bit order by dac_step (5.50 dB at ss_hot), the controller's commit flop by logic_bench (28 failures), the reference detector's sink drawn 7 um long by model_trim_spread (9.05 dB at ss_hot, six of the ten bounds outside), and lna_core's planted layout fault (dump_gate_line) by its LVS.
+The planted faults were each caught: the DAC's bit order by dac_step (5.50 dB at ss_hot), the controller's commit flop by logic_bench (28 failures), the reference detector's sink drawn 7 um long by model_trim_spread (8.82 dB at ss_hot, three of the ten bounds outside), and lna_core's planted layout fault (dump_gate_line) by its LVS.
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): core_noise_figure 2.92 dB at tt, 3.67 dB at ss_hot, 4.08 dB at ss_hot_rhigh, 2.70 dB at ss_cold and 2.20 dB at ff_cold.
+The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): core_noise_figure 3.00 dB at tt, 3.64 dB at ss_hot, 4.07 dB at ss_hot_rhigh, 2.65 dB at ss_cold and 2.53 dB at ff_cold.
 
-Longer records, each naming its run. The circuits and the layout are unchanged since each was made:
+Longer records, each naming its run, all on the circuits and layout of a1dfb15 unless the line says otherwise:
 
-- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, run at ea6ffba): tt 8 seeds 14.47 to 15.64 dB, mean 14.95 dB, sigma 0.42 dB; ss_hot 8 seeds 14.43 to 15.19 dB, mean 14.73 dB, sigma 0.31 dB. Mean less and plus three sigma: 13.68 to 16.21 dB at tt and 13.81 to 15.65 dB at ss_hot, inside 15 ± 2.5 dB but not inside the aim of 15 ± 1 dB. Three ss_hot seeds end at 11111, one of them at 14.47 dB: at ss_hot the top code gives only about 0.4 dB above 15 dB on the nominal core (plot below), so a low-gain sample runs out of code. The stage-1 bias's mismatch and the trim's reach at the end corners stand in signoff/pending.
-- doc/model_compare.rst (`make model-compare`, the model bench with the same eight seeds, extracted core, run at 1cd6c7f): model mean 14.89 dB and sigma 0.23 dB at tt, 14.90 dB and 0.23 dB at ss_hot, against 14.95 and 0.42 dB and 14.73 and 0.31 dB from the transistor trims. The two are compared by mean and sigma only: the model's decks and the trim deck draw different devices at one seed. The sampled noise column there is the spread between two draws, not the model's error; the nominal error is 0.17 dB at tt and 0.16 dB at ss_hot.
-- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, run at 566f297): all five cases pass. The plain trim, the low-range start, the re-trim from 11111 and the en toggle reach 01101 and 15.04 dB; the re-trim from 00000 reaches 01100 and 14.85 dB. The reference detector moves at most 0.34 mV between the bit-4 and bit-0 strobes (0.34 mV for the low-range start, 0.24 mV for the re-trim from 00000), inside detector_drift's 0.4 mV.
-- doc/crossings.rst (`make crossings`, extracted core, run at 207b05f): every binding row that the block benches hold is met at the seven crossings. An earlier run found startup failing at ff, 1.62 V, 85 C, where the core drew 19.6 and 21.5 uA with en low against the startup bench's 10 uA; the slice line drivers' pull-ups are now high-threshold devices, and the core draws 2.1 and 4.0 uA there.
-- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core, run at 207b05f): largest step 0.269 dB over 20 seeds at tt (seed 18).
+- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, 2026-12-24): 8 fixed seeds a corner. tt 14.27 to 15.75 dB, mean 14.99 dB, sigma 0.40 dB; ss_hot 14.10 to 15.29 dB, mean 14.90 dB, sigma 0.38 dB; ff_cold 14.47 to 15.93 dB, mean 15.11 dB, sigma 0.41 dB. Every sample ends within 15 ± 1 dB; one ss_hot seed ends at 11111 (15.21 dB) and no ff_cold seed at 00000. At tt seven seeds draw 18.43 to 19.67 mW at their codes, and seed 7, trimmed 0.75 dB high to 10010, draws 20.42 mW against 20 mW: that stands in signoff/pending (power-mismatch). On the one-finger stage-1 reference (circuits of ea6ffba) three of eight ss_hot seeds ended at 11111, one of them at 14.47 dB.
+- doc/model_compare.rst (`make model-compare`, the model bench with the same eight seeds, extracted core, 2026-12-24): model mean and sigma 15.06 and 0.18 dB at tt, 15.18 and 0.20 dB at ss_hot, 15.02 and 0.14 dB at ff_cold, against 14.99 and 0.40, 14.90 and 0.38, and 15.11 and 0.41 dB from the transistor trims. The transistor trims spread about twice as far as the model, whose decision thresholds come from the decision bench. The two are compared by mean and sigma only: the model's decks and the trim deck draw different devices at one seed. The sampled noise column there is the spread between two draws, not the model's error; the nominal error is 0.18 dB at tt, 0.17 dB at ss_hot and 0.19 dB at ff_cold.
+- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, 2026-12-24): all five cases pass. The plain trim, the low-range start, both re-trims and the en toggle reach 01101 and 15.01 dB. The reference detector moves at most 0.34 mV between the bit-4 and bit-0 strobes (0.34 mV for the low-range start, 0.26 mV for the re-trim from 00000, 0.17 mV for the re-trim from 11111), inside detector_drift's 0.4 mV.
+- doc/crossings.rst (`make crossings`, extracted core, 2026-12-24): every binding row that the block benches hold is met at the seven crossings: noise figure at most 4.03 dB, S11 at most -10.06 dB, compression -19.05 dBm at worst, t_ready at most 1548 ns, and the core draws 1.0 to 4.0 uA with en low. The stretch rows, held at tt alone, are printed there at every crossing and gate nothing.
+- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core, 2026-12-24): largest step 0.280 dB over 20 seeds at tt (seed 7).
+- The stage1 bench over 80 seeds at tt (`signoff sim signoff/nemtrim.toml stage1 --corner tt --samples 80`, extracted core, 2026-12-24): 3.14 to 3.85 mA, sigma over mean 3.9 %. On the one-finger reference the stage-1 current ran from 2.42 to 4.52 mA over 10 seeds (sigma over mean 15 % over 20 seeds, schematic).
+- The dac bench over 40 other samples (`signoff sim signoff/nemtrim.toml dac --corner ss_hot,ff_cold --samples 40 --seed 3`, extracted core, 2026-12-24): untrimmed sigma 0.14 dB at ss_hot and 0.27 dB at ff_cold; code 11111 at ss_hot gives 14.94 dB at mean less three sigma and code 00000 at ff_cold 15.01 dB at mean plus three sigma, inside trim_reach_top's and trim_reach_bottom's limits.
+- The compression bench at ff_cold over 8 seeds (`signoff sim signoff/nemtrim.toml compression --corner ff_cold --samples 8`, extracted core, circuits of a1dfb15, 2026-12-23): -18.65 to -19.30 dBm, sigma 0.23 dB, against -20 dBm; -19.05 dBm on the nominal sample.
 
 ![High-range gain against trim code](doc/dac_gain.png)
 
-The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core, run at e89828d).
+The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core of a1dfb15).
 
 Failing rows, open cases and unbuilt parts stand in signoff/pending.
 
@@ -140,7 +147,7 @@ These targets run longer records outside CI and write them into doc/:
 
 | Target | Record | What it runs |
 |---|---|---|
-| `make trim-mismatch` | doc/trim_mismatch.rst | The trim bench with 8 fixed seeds at tt and ss_hot, with each sample's code and S21 |
+| `make trim-mismatch` | doc/trim_mismatch.rst | The trim bench with 8 fixed seeds at tt, ss_hot and ff_cold, with each sample's code, S21 and power |
 | `make dac-mismatch` | doc/dac_mismatch.rst | The dac bench with 20 fixed seeds at tt, with each seed's largest step |
 | `make crossings` | doc/crossings.rst | Every block bench at the seven crossings of process, supply, temperature and passives |
 | `make noise-breakdown` | printed | Each device's share of the noise factor at tt and ss_hot_rhigh |
@@ -149,7 +156,7 @@ These targets run longer records outside CI and write them into doc/:
 | `make plots` | doc/dac_gain.png | Gain against code at the five corners |
 | `make datasheet RUN_NAME=...` | doc/datasheet.rst | The datasheet from the sign-off output in build/signoff (SIGNOFF_RUN) of a whole run, which RUN_NAME names, and the records in doc/ |
 | `make datasheet-plots` | doc/datasheet_*.png | The datasheet's S-parameter, noise, compression, trim and mismatch plots |
-| `make model-compare` | doc/model_compare.rst | The model bench with the trim-mismatch seeds at tt and ss_hot, set beside the transistor runs by mean and sigma |
+| `make model-compare` | doc/model_compare.rst | The model bench with the trim-mismatch seeds at tt, ss_hot and ff_cold, set beside the transistor runs by mean and sigma |
 | `make flow` | build/flow | The stock OpenROAD flow on the controller (the flow bench runs it too) |
 | `make flow-plot` | doc/sar_controller.png | The routed controller from its GDS |
 
