@@ -330,10 +330,10 @@ Power above 20 mW on a sample trimmed high (open)
    ``make trim-mismatch`` on the circuits of a1dfb15 trims tt seed 7 to code 10010, 0.75 dB
    high, and that sample draws 20.42 mW at its code against 20 mW; the other seven draw 18.43
    to 19.67 mW. The matched stage-1 bias draws 0.88 mW more at tt than the one-finger cell did,
-   which left the nominal trim at 19.51 mW, and each code above it adds about 0.2 mW, so a
+   which left the nominal trim at 19.51 mW, and each code above it adds about 0.25 mW, so a
    sample trimmed more than about two codes high passes the limit. The post-trim sigma of
    0.40 dB at tt is about 1.5 codes, twice what the decision bench's 0.18 dB gives. Not mended
-   yet: the power needs about 0.7 mW more margin, or the trim deck's decision spread has to
+   yet: the power needs about 0.6 mW more margin, or the trim deck's decision spread has to
    come down to the decision bench's.
 
 Controller

@@ -304,7 +304,7 @@ every result that names no other commit.
        (nominal sample)
      - ``make trim-mismatch`` (circuits of a1dfb15): at tt seven of the eight seeds draw 18.43
        to 19.67 mW at their codes. Seed 7, which the decision path trims 0.75 dB high to code
-       10010, draws 20.42 mW against 20 mW. Each code adds about 0.2 mW, so a seed trimmed more
+       10010, draws 20.42 mW against 20 mW. Each code adds about 0.25 mW, so a seed trimmed more
        than about two codes above the nominal 01101 passes 20 mW. Not met: the item stands in
        signoff/pending (power-mismatch) with this figure.
    * - 27
