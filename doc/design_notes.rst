@@ -504,3 +504,9 @@ Model counted 30 slices always on
    5.88 dB, and at code 00000 it claimed 0.19 dB more reach than the circuit has. The model and
    the controller's bench now count 32 + code, and a pytest case reads stage2.sp and bias.sp,
    as lna_core wires them, and ties the count to the model.
+
+One mismatch sample refused
+   ``signoff sim signoff/nemtrim.toml trim --corner tt --samples 1`` stops with "--samples 0,
+   or 2 or more", so seed 1 cannot be run alone. Run ``--samples 2`` with ``-j 2``, which gives
+   the nominal sample and seeds 1 and 2 in about 20 minutes, and read the seed you need from its
+   own folder (tt_sample_1).

@@ -24,6 +24,10 @@ REFIN_PEAK = 112e-3
 COSIM_IMAGE = ROOT / "build" / "rtl" / "sar_cosim.vvp"
 FORCED_LINES = ("dac0", "dac1", "dac2", "dac3", "dac4", "rng")
 AVERAGE_WINDOW = 50e-9
+RF_PERIODS = 122
+TONE_FLOOR = 1e-3
+TRANSIENT_COLUMNS = ("time", "v(done)", "v(trim_start)", "i(vsup)", "v(xdut.vdo)", "v(xdut.vdr)",
+                     "v(xdut.strobe)", "v(rfout)", "v(refin)")
 CASES = ("plain", "low_range_start", "retrim_from_00000", "retrim_from_11111", "en_toggle")
 
 
@@ -43,6 +47,7 @@ class Plan:
             self.stop = self.en_low[1] + T_READY + 100e-9
         else:
             self.stop = self.trims[-1] + 1150e-9
+        self.cut = self.trims[1] - 200e-9 if len(self.trims) > 1 else None
 
     @staticmethod
     def first_edge_after(moment):
@@ -52,11 +57,17 @@ class Plan:
         """PWL envelopes (0 or 1) of the rfin and refin tones."""
         rfin = [(0, 1)]
         refin = [(0, 1)]
-        if len(self.trims) > 1:
-            cut = self.trims[1] - 200e-9
+        if self.cut is not None:
             absent = refin if self.case == "retrim_from_00000" else rfin
-            absent[:] = [(0, 0), (cut, 0), (cut + 1e-9, 1)]
+            absent[:] = [(0, 0), (self.cut, 0), (self.cut + 1e-9, 1)]
         return rfin, refin
+
+    def events(self):
+        """Times at which en or a tone changes after the first trim starts."""
+        moments = list(self.en_low or ())
+        if self.cut is not None:
+            moments.append(self.cut)
+        return moments
 
 
 def pwl(points):
@@ -142,9 +153,10 @@ set wr_singlescale
 set wr_vecnames
 save v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
 save v(xdut.vdo) v(xdut.vdr) v(xdut.strobe) {" ".join(f"v(xdut.{name})" for name in FORCED_LINES)}
+save v(rfout) v(refin)
 tran 15p {plan.stop:.6g} 0 15p
 wrdata trim_tran.txt v(done) v(trim_start) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) i(vsup)
-+ v(xdut.vdo) v(xdut.vdr) v(xdut.strobe)
++ v(xdut.vdo) v(xdut.vdr) v(xdut.strobe) v(rfout) v(refin)
 
 * hold the code lines at the levels that the transient ended with, and the range line high
 let high = {vdd}
@@ -250,6 +262,76 @@ def strobe_levels(data, trim_start, done_at, vdd):
     return levels
 
 
+def window(time, values, start, stop, frequency=FREQUENCY):
+    """Samples of values from start to stop, both ends interpolated.
+
+    The window must lie inside the transient and no time step in it may exceed a tenth of a
+    period at frequency, so that a fundamental or a mean over RF ripple is read correctly.
+    """
+    if start < time[0] or stop > time[-1]:
+        raise spice.SpiceOutputError(f"the transient, {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns, "
+                                     f"does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    if np.diff(moments).max() > 0.1 / frequency:
+        raise spice.SpiceOutputError(f"too few points from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+                                     f"a step of {np.diff(moments).max() * 1e12:.0f} ps")
+    return moments, levels
+
+
+def fundamental(time, values, start, periods, frequency=FREQUENCY):
+    """Peak amplitude of the component at frequency, over whole periods from start."""
+    stop = start + periods / frequency
+    moments, levels = window(time, values, start, stop, frequency)
+    phase = 2 * np.pi * frequency * moments
+    inphase = np.trapezoid(levels * np.cos(phase), moments)
+    quadrature = np.trapezoid(levels * np.sin(phase), moments)
+    return 2 * np.hypot(inphase, quadrature) / (stop - start)
+
+
+def window_mean(time, values, start, stop, frequency=FREQUENCY):
+    moments, levels = window(time, values, start, stop, frequency)
+    return np.trapezoid(levels, moments) / (stop - start)
+
+
+def quiet_window(data, plan, done_at, vdd):
+    """Start and stop of the whole RF periods after done in which the tones are compared.
+
+    The window starts a clock period after done, because done comes with the code's last step
+    and the detectors take 15 to 20 ns to settle from it. No strobe, en edge or tone change may
+    fall inside it.
+    """
+    start = done_at + PERIOD
+    stop = start + RF_PERIODS / FREQUENCY
+    for moment in plan.events():
+        if start <= moment <= stop:
+            raise spice.SpiceOutputError(f"en or a tone changes at {moment * 1e9:.1f} ns, "
+                                         f"in the tone window after done")
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    if np.any(data["v(xdut.strobe)"][inside] > vdd / 2):
+        raise spice.SpiceOutputError("a strobe falls in the tone window after done")
+    return start, stop
+
+
+def decision_error(data, plan, done_at, vdd):
+    """Tone ratio at rfout over refin and the detector difference in one window after done."""
+    start, stop = quiet_window(data, plan, done_at, vdd)
+    output = fundamental(data["time"], data["v(rfout)"], start, RF_PERIODS)
+    reference = fundamental(data["time"], data["v(refin)"], start, RF_PERIODS)
+    if min(output, reference) < TONE_FLOOR:
+        raise spice.SpiceOutputError(f"no tone after done: {output * 1e3:.3f} mV at rfout, "
+                                     f"{reference * 1e3:.3f} mV at refin")
+    difference = window_mean(data["time"], data["v(xdut.vdo)"] - data["v(xdut.vdr)"], start, stop)
+    return {"rfout_mv": output * 1e3, "refin_mv": reference * 1e3,
+            "out_ref_db": 20 * np.log10(output / reference), "detector_difference_mv": difference * 1e3}
+
+
+def read_transient(path):
+    data = spice.read_wrdata(path, TRANSIENT_COLUMNS)
+    return {name: np.real(values) for name, values in data.items()}
+
+
 def forced_code(text, vdd):
     """The code and range that the AC forces, from the levels that the deck echoed."""
     levels = spice.read_figures(text, [f"forced_{name}" for name in FORCED_LINES])
@@ -298,9 +380,7 @@ def main():
         print(f"case {case}: transient to {plan.stop * 1e9:.0f} ns, then AC", flush=True)
         (folder / "trim_tran.sp").write_text(transient_deck(plan, vdd, header, cells))
         text = spice.run(folder / "trim_tran.sp", folder)
-        data = spice.read_wrdata(folder / "trim_tran.txt",
-                                 ["time", "v(done)", "i(vsup)", "v(xdut.vdo)", "v(xdut.vdr)", "v(xdut.strobe)"])
-        data = {name: np.real(values) for name, values in data.items()}
+        data = read_transient(folder / "trim_tran.txt")
         trims = measure_trim(data, plan, vdd)
         for number, trim in enumerate(trims[:-1], start=1):
             print(f"trim {number}: code {trim['code']:05b}, done after {trim['done_ns']:.1f} ns")
@@ -322,6 +402,9 @@ def main():
         # Read the detectors before each strobe of the last trim
         launched = crossings(data["time"], data["v(trim_start)"], vdd / 2)[-1]
         levels = strobe_levels(data, launched, final["done_at"], vdd)
+
+        # Compare the tones and the detectors after done
+        decision = decision_error(data, plan, final["done_at"], vdd)
     except (spice.SpiceOutputError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -338,6 +421,10 @@ def main():
     print(f"gain_step_db = {high - low:.4f}")
     print(f"done_ns = {final['done_ns']:.2f}")
     print(f"power_mw = {final['power_mw']:.4f}")
+    print(f"rfout_mv = {decision['rfout_mv']:.4f}")
+    print(f"refin_mv = {decision['refin_mv']:.4f}")
+    print(f"out_ref_db = {decision['out_ref_db']:.4f}")
+    print(f"detector_difference_mv = {decision['detector_difference_mv']:.4f}")
     print(f"run_time_s = {time.monotonic() - began:.1f}")
     return 0
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import sampling
+
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "model_compare.rst"
 TRANSISTOR_RECORD = ROOT / "doc" / "trim_mismatch.rst"
@@ -38,7 +40,7 @@ def read_sample(folder):
 def transistor_trim():
     """Each corner's mean and sigma from the trim-under-mismatch record, and the command it names."""
     text = TRANSISTOR_RECORD.read_text()
-    command = re.search(r"``(signoff sim [^`]+)``", text)
+    command = re.search(r"``(signoff sim [^`]+--samples (\d+)[^`]*)``", text)
     netlist = re.search(r"on the (extracted core|schematic)\.", text)
     figures = {}
     for corner in CORNERS:
@@ -51,7 +53,23 @@ def transistor_trim():
         figures[corner] = (float(match.group(1)), float(match.group(2)))
     if not command or not netlist:
         raise SystemExit(f"{TRANSISTOR_RECORD.name} names no run or netlist")
-    return figures, command.group(1), netlist.group(1)
+    return figures, command.group(1), int(command.group(2)), netlist.group(1)
+
+
+def sigma_agreement(model_sigma, model_samples, sigma, samples):
+    """Sentences that give both sigmas' sampling error and say whether the two agree."""
+    percent = f"{sampling.CONFIDENCE * 100:.0f} %"
+    model_low, model_high = sampling.sigma_bounds(model_samples)
+    low, high = sampling.sigma_bounds(samples)
+    if model_sigma <= 0 or sigma <= 0:
+        return [f"A sigma of zero cannot be compared (model {model_sigma:.3f} dB, transistors {sigma:.3f} dB).", ""]
+    ratio_low, ratio_high = sampling.ratio_bounds(model_samples, samples)
+    verdict = "agree" if sampling.agree(model_sigma, model_samples, sigma, samples) else "differ"
+    return [f"With {percent} confidence the model's true sigma lies between {model_low * model_sigma:.2f} and "
+            f"{model_high * model_sigma:.2f} dB ({model_samples} samples) and the transistors' between "
+            f"{low * sigma:.2f} and {high * sigma:.2f} dB ({samples} samples). The ratio of the two sigmas is "
+            f"{model_sigma / sigma:.2f}, against the band of {ratio_low:.2f} to {ratio_high:.2f}, so the two "
+            f"sigmas {verdict} within their sampling error.", ""]
 
 
 def table(header, rows):
@@ -62,7 +80,7 @@ def table(header, rows):
 
 
 def main():
-    transistors, transistor_command, transistor_netlist = transistor_trim()
+    transistors, transistor_command, transistor_samples, transistor_netlist = transistor_trim()
     command = ["signoff", "sim", "signoff/nemtrim.toml", "model", "--corner", ",".join(CORNERS),
                "--samples", str(SAMPLES), "-j", "8", "--out", str(OUT.relative_to(ROOT))]
     print("running", " ".join(command), flush=True)
@@ -70,6 +88,8 @@ def main():
     print(result.stdout[-3000:], result.stderr[-2000:], flush=True)
 
     # Read each sample's model figures
+    percent = f"{sampling.CONFIDENCE * 100:.0f} %"
+    ratio_low, ratio_high = sampling.ratio_bounds(SAMPLES, transistor_samples)
     lines = [
         "Model trim against the transistor trim",
         "======================================",
@@ -91,6 +111,11 @@ def main():
         "of noise-figure differences therefore measures the spread between two draws, not the",
         "model's error. The model's error is the nominal difference, which the row",
         "model_noise_agreement holds, and each corner gives it below its table.",
+        "",
+        f"Each sigma is given with the interval that holds the true sigma in {percent} of draws (chi-square",
+        "distribution). The model and the transistor sigma agree when their ratio lies in the band",
+        f"that two draws of one spread give in {percent} of draws (F distribution with {SAMPLES - 1} and",
+        f"{transistor_samples - 1} degrees of freedom), from {ratio_low:.2f} to {ratio_high:.2f}.",
         "",
     ]
     summary = []
@@ -124,6 +149,7 @@ def main():
             model_mean, model_sigma = np.mean(gains), np.std(gains, ddof=1)
             lines += [f"Model mean {model_mean:.2f} dB and sigma {model_sigma:.2f} dB, against {mean:.2f} dB "
                       f"and {sigma:.2f} dB from the transistor trim.", ""]
+            lines += sigma_agreement(model_sigma, SAMPLES, sigma, transistor_samples)
             summary.append([corner, f"{model_mean:.2f}", f"{model_sigma:.2f}", f"{mean:.2f}", f"{sigma:.2f}"])
         else:
             lines += [f"Only {len(gains)} of {SAMPLES} samples gave figures.", ""]

@@ -5,9 +5,12 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
+
+import sampling
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "trim_mismatch.rst"
@@ -15,7 +18,13 @@ OUT = ROOT / "build" / "signoff" / "trim-mismatch"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 POWER_LIMIT = 20.0
 SAMPLES = 8
-FIGURES = ("code", "s21_high_db", "gain_step_db", "done_ns", "drift_mv", "vdo_move_mv", "power_mw")
+FIGURES = ("code", "s21_high_db", "out_ref_db", "detector_difference_mv", "gain_step_db", "done_ns", "drift_mv",
+           "vdo_move_mv", "power_mw")
+COLUMNS = (("Code", "code", None), ("S21 high (dB)", "s21_high_db", ".2f"), ("out/ref (dB)", "out_ref_db", "+.3f"),
+           ("vdo - vdr (mV)", "detector_difference_mv", "+.3f"), ("Step (dB)", "gain_step_db", ".2f"),
+           ("done (ns)", "done_ns", ".1f"), ("vdr drift (mV)", "drift_mv", ".2f"),
+           ("vdo move (mV)", "vdo_move_mv", ".2f"), ("Power (mW)", "power_mw", ".2f"))
+CONFIG = ROOT / "signoff" / "nemtrim.toml"
 NETLIST = "schematic" if "--schematic" in sys.argv else "extracted core"
 JOBS = os.environ.get("TRIM_JOBS", "8")
 
@@ -46,16 +55,31 @@ def corner_rows(corner):
     return rows
 
 
-def main():
-    command = ["signoff", "sim", "signoff/nemtrim.toml", "trim", "--corner", ",".join(CORNERS),
-               "--samples", str(SAMPLES), "-j", JOBS, "--out", str(OUT.relative_to(ROOT))]
-    if NETLIST == "schematic":
-        command.append("--schematic")
-    print("running", " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout[-2000:], result.stderr[-2000:], flush=True)
+def decision_samples():
+    """The sample count of the decision bench's sigma row."""
+    rows = tomllib.loads(CONFIG.read_text()).get("spec", [])
+    counts = [row.get("samples") for row in rows if row.get("name") == "decision_offset"]
+    if len(counts) != 1 or not isinstance(counts[0], int) or counts[0] < 2:
+        raise SystemExit(f"{CONFIG.relative_to(ROOT)} gives no sample count for decision_offset")
+    return counts[0]
 
-    today = datetime.date.today().isoformat()
+
+def cell(figures, name, form):
+    if form is None:
+        return f"{int(figures[name]):05b}"
+    return f"{figures[name]:{form}}"
+
+
+def spread(values, unit):
+    mean, sigma = np.mean(values), np.std(values, ddof=1)
+    return f"mean {mean:+.3f} {unit}, sigma {sigma:.3f} {unit}"
+
+
+def record(command, today, decision_count):
+    """The record's lines from the runs in OUT, and whether the post-trim spread holds."""
+    low, high = sampling.sigma_bounds(SAMPLES)
+    ratio_low, ratio_high = sampling.ratio_bounds(SAMPLES, decision_count)
+    percent = f"{sampling.CONFIDENCE * 100:.0f} %"
     lines = [
         "Trim under mismatch",
         "===================",
@@ -65,31 +89,46 @@ def main():
         "fixed seed. The trim and the S21 at its code come from one netlist, so each gain is that of",
         "the amplifier that was trimmed. A sample that gave no figures is listed with its error.",
         "",
+        "The decision path's own error is read from the same transient. Over 122 periods of 2.44 GHz",
+        "(50 ns), starting one clock period after done, the bench takes the fundamentals at rfout and",
+        "refin and the mean of vdo - vdr. The column out/ref is the ratio of the two tones, which the",
+        "trim drives towards 0 dB, and vdo - vdr is the detector difference that the comparator saw",
+        "at that ratio.",
+        "",
+        f"A sigma from {SAMPLES} samples is uncertain. The true sigma lies between {low:.2f} and {high:.2f} times",
+        f"the sample sigma ({percent} interval, chi-square with {SAMPLES - 1} degrees of freedom). Two sigmas of",
+        f"one spread, one from {SAMPLES} samples and one from {decision_count} as in the decision bench's row",
+        f"decision_offset, differ by a ratio between {ratio_low:.2f} and {ratio_high:.2f} in {percent} of draws (F",
+        f"distribution with {SAMPLES - 1} and {decision_count - 1} degrees of freedom). A ratio outside that band means",
+        "that the spreads differ.",
+        "",
     ]
     spread_ok = True
     for corner in CORNERS:
         rows = corner_rows(corner)
-        gains = np.array([figures["s21_high_db"] for _, figures, _, _ in rows if figures])
+        complete = [figures for _, figures, _, _ in rows if figures]
+        gains = np.array([figures["s21_high_db"] for figures in complete])
         lines += [corner, "-" * len(corner), "",
                   ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Seed", "     - Code", "     - S21 high (dB)", "     - Step (dB)",
-                  "     - done (ns)", "     - vdr drift (mV)", "     - vdo move (mV)", "     - Power (mW)"]
+                  "   * - Seed"] + [f"     - {title}" for title, _, _ in COLUMNS]
         for sample, figures, _, error in rows:
             if figures:
-                lines += [f"   * - {sample}", f"     - {int(figures['code']):05b}",
-                          f"     - {figures['s21_high_db']:.2f}", f"     - {figures['gain_step_db']:.2f}",
-                          f"     - {figures['done_ns']:.1f}", f"     - {figures['drift_mv']:.2f}",
-                          f"     - {figures['vdo_move_mv']:.2f}", f"     - {figures['power_mw']:.2f}"]
+                lines += [f"   * - {sample}"] + [f"     - {cell(figures, name, form)}" for _, name, form in COLUMNS]
             else:
-                lines += [f"   * - {sample}", f"     - failed: {error}"] + ["     -"] * 6
+                lines += [f"   * - {sample}", f"     - failed: {error}"] + ["     -"] * (len(COLUMNS) - 1)
         lines.append("")
         if gains.size == SAMPLES:
             mean, sigma = gains.mean(), gains.std(ddof=1)
             lines += [f"Mean {mean:.2f} dB, sigma {sigma:.2f} dB, mean less and plus three sigma "
-                      f"{mean - 3 * sigma:.2f} and {mean + 3 * sigma:.2f} dB.", ""]
+                      f"{mean - 3 * sigma:.2f} and {mean + 3 * sigma:.2f} dB. The true sigma lies between "
+                      f"{low * sigma:.2f} and {high * sigma:.2f} dB ({percent}).", ""]
             spread_ok &= 12.5 <= mean - 3 * sigma and mean + 3 * sigma <= 17.5
             outside = [sample for sample, figures, _, _ in rows if figures and not 14 <= figures["s21_high_db"] <= 16]
             lines += [f"Samples outside 15 ± 1 dB: {', '.join(map(str, outside)) or 'none'}.", ""]
+            ratios = [figures["out_ref_db"] for figures in complete]
+            differences = [figures["detector_difference_mv"] for figures in complete]
+            lines += [f"After done, out/ref has {spread(ratios, 'dB')}, and vdo - vdr has "
+                      f"{spread(differences, 'mV')}.", ""]
             if corner == "tt":
                 powers = [(sample, figures["power_mw"]) for sample, figures, _, _ in rows if figures]
                 worst = max(powers, key=lambda item: item[1])
@@ -103,6 +142,20 @@ def main():
         for sample, _, strobes, _ in rows:
             lines += [f"   seed {sample}: {strobe}" for strobe in strobes]
         lines.append("")
+    return lines, spread_ok
+
+
+def main():
+    decision_count = decision_samples()
+    command = ["signoff", "sim", "signoff/nemtrim.toml", "trim", "--corner", ",".join(CORNERS),
+               "--samples", str(SAMPLES), "-j", JOBS, "--out", str(OUT.relative_to(ROOT))]
+    if NETLIST == "schematic":
+        command.append("--schematic")
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:], flush=True)
+
+    lines, spread_ok = record(command, datetime.date.today().isoformat(), decision_count)
     RECORD.write_text("\n".join(lines))
     print(f"recorded in {RECORD.relative_to(ROOT)}")
     return 0 if spread_ok else 1

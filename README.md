@@ -147,7 +147,7 @@ These targets run longer records outside CI and write them into doc/:
 
 | Target | Record | What it runs |
 |---|---|---|
-| `make trim-mismatch` | doc/trim_mismatch.rst | The trim bench with 8 fixed seeds at tt, ss_hot and ff_cold, with each sample's code, S21 and power |
+| `make trim-mismatch` | doc/trim_mismatch.rst | The trim bench with 8 fixed seeds at tt, ss_hot and ff_cold, with each sample's code, S21, tone ratio and detector difference after done, and power |
 | `make dac-mismatch` | doc/dac_mismatch.rst | The dac bench with 20 fixed seeds at tt, with each seed's largest step |
 | `make crossings` | doc/crossings.rst | Every block bench at the seven crossings of process, supply, temperature and passives |
 | `make noise-breakdown` | printed | Each device's share of the noise factor at tt and ss_hot_rhigh |
