@@ -5,32 +5,39 @@
 xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preamplifier bias, 1:3 mirrors of the 4 uA that the detector pair sinks
+* preamplifier bias, 1:6 mirrors of the two units that the detector pair sinks (about 22 uA)
 * Wide, so that the bias node stays above the sink's saturation at ss_cold.
-xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
-xmtail2 stail bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
+xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmtail ptail bias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmtail2 stail bias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * preamplifier pair
 * The tail current never switches, so the detectors see a constant gate load and no kickback.
-* PMOS inputs because the detectors rest near 0.37 V; WL 480 um2 gives about 0.38 mV of pair
+* PMOS inputs because the detectors rest near 0.37 V; WL 960 um2 for about 0.3 mV of pair
 * offset. The wells are tied to ptail to remove the body effect, which the tail needs for
 * headroom at ss_cold. The lvt PMOS would fit better but matches twice as badly.
-xmpa an inp ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
-xmpb ap inn ptail ptail sky130_fd_pr__pfet_01v8 w=160 l=3 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+xmpa an inp ptail ptail sky130_fd_pr__pfet_01v8 w=320 l=3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+xmpb ap inn ptail ptail sky130_fd_pr__pfet_01v8 w=320 l=3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
-* first-stage loads, 50 kohm for a gain near 6
-xrla an vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
-xrlb ap vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+* first-stage loads, 25 kohm for a gain near 6
+* Twice the current into half the load keeps the gain and the 0.3 V output level and halves
+* the pole that the second stage's gates set. Each load is two 2.8 um strips in series: a load
+* mismatch counts at the input as dR/R times n·Ut.
+xrla1 an lam vss sky130_fd_pr__res_high_po w=2.8 l=106.58
+xrla2 lam vss vss sky130_fd_pr__res_high_po w=2.8 l=106.58
+xrlb1 ap lbm vss sky130_fd_pr__res_high_po w=2.8 l=106.58
+xrlb2 lbm vss vss sky130_fd_pr__res_high_po w=2.8 l=106.58
 
 * second preamplifier stage, same 0.3 V output level as the first
 * One stage of gain 6 left the 4 to 5 mV latch offset at about 0.8 mV on the input. Higher loads
 * would lift the latch gates and starve the latch pair at ss_cold, so a second stage adds the gain.
-* WL 72 um2 for about 1 mV of pair offset, which the first stage divides by 6.
-xmsa sp an stail stail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74
-xmsb sn ap stail stail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=25.16 ps=37.74
-xrsa sp vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
-xrsb sn vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
+* WL 144 um2 for about 0.7 mV of pair offset, which the first stage divides by 6.
+xmsa sp an stail stail sky130_fd_pr__pfet_01v8 w=96 l=1.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xmsb sn ap stail stail sky130_fd_pr__pfet_01v8 w=96 l=1.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xrsa1 sp sam vss sky130_fd_pr__res_high_po w=2.8 l=106.58
+xrsa2 sam vss vss sky130_fd_pr__res_high_po w=2.8 l=106.58
+xrsb1 sn sbm vss sky130_fd_pr__res_high_po w=2.8 l=106.58
+xrsb2 sbm vss vss sky130_fd_pr__res_high_po w=2.8 l=106.58
 
 * No capacitor on these nodes: the first stage isolates the hold caps from the latch's kick.
 * With 0.4 pF here (a 50 kohm and 0.7 pF pole) the stage recovered too slowly from the low
@@ -38,12 +45,12 @@ xrsb sn vss vss sky130_fd_pr__res_high_po w=0.7 l=106.58
 * sat 0.3 mV further from zero.
 
 * tail
-xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.58
+xmt tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * latch input pair
 * Small, because the preamplifier gain divides its offset and its gate charge is the kickback.
-xm1 x sp tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-xm2 y sn tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xm1 x sp tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm2 y sn tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * regenerative latch, lengthened to keep its offset small behind the input gain
 xm3 dx dy x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -336,6 +336,65 @@ Power above 20 mW on a sample trimmed high (open)
    yet: the power needs about 0.6 mW more margin, or the trim deck's decision spread has to
    come down to the decision bench's.
 
+Decision error of 0.35 dB over 20 samples
+   The decision bench drew seeds 1 to 8 at every corner and gave 0.17 to 0.22 dB, while the
+   transistor trims spread by 0.38 to 0.41 dB. Over seeds 1 to 20 the same bench gave 0.345 dB
+   at tt: the eight shared seeds had detector offsets of one sign. Removing the mismatch of one
+   group at a time (its mult raised, which only the mismatch term reads) put 0.246 dB on the
+   comparator (0.556 mV at the detector outputs, slope 2.28 mV/dB) and 0.187 dB on the detector
+   pair (0.435 mV). Within the comparator the preamplifier pair carried 0.45 mV, the second stage
+   0.28 mV and the first-stage loads 0.20 mV, and within the pair the followers carried 0.42 mV.
+   Every one of them is set by area, so the followers, the coupling caps, both preamplifier pairs
+   and the loads were enlarged (notes below). The decision bench then gives 0.17 to 0.24 dB over
+   20 samples at the five corners (old bench, schematic blocks, circuits before the port
+   emulation), against the row's 0.3 dB. The hot corners stay above the 0.2 dB aim because the
+   slope falls to about 1.9 mV/dB at 85 C.
+
+Body tied to the follower's source (attempt)
+   With each follower's body on its own source, as an isolated p-well allows, the decision bench
+   read a slope of 2.54 mV/dB in place of 2.28 and a detector offset of 0.516 mV in place of
+   0.435 mV, so the sigma moved only from 0.345 to 0.335 dB (tt, 20 seeds, no p-well junction
+   modelled). The follower's own offset grows with the slope, and the slope grew by less than n.
+   Not built.
+
+Comparator offset cancellation (not built)
+   The scheme considered stores the preamplifier's output offset on two 1 pF MIMs between the
+   second stage and the latch gates. An az line from the controller, high while no trim runs and
+   from the falling edge that registers each bit to the next falling edge (E2.5 to E3.5 for bit
+   4's successor), shorts the two hold nodes with one NMOS switch and holds the latch gates at
+   vss. It is released 125 ns before the next strobe (75 ns before bit 4's, at E0.5), and a
+   disturbance it leaves on the hold nodes is proportional to vdo - vdr, so it does not move the
+   threshold. A prototype in a scratch copy, with az 25 to 50 ns after each of the decision
+   bench's 100 ns strobes, spread the thresholds by 3.6 dB (tt, 20 seeds). The preamplifier's two
+   poles of 25 to 50 ns could not settle from the previous decision's overdrive within the az
+   window, and the latch's kick reached the second stage through the series caps (sp rose by
+   0.45 V at each strobe). Cancellation needs a preamplifier that settles in a few nanoseconds,
+   which its area does not allow at these currents, so the sizes were raised instead.
+
+Larger preamplifier slowed the search
+   With the second-stage pair at twice its area and 50 kohm loads, the first stage's output pole
+   moved to about 50 ns. The decision bench, which strobes every 100 ns, then decided on a
+   preamplifier that had not recovered from earlier steps: seed 20 at ss_hot ended with vdo - vdr
+   at 0.09 mV, while its first stage crossed zero at 0.58 mV. Both stages now run twice the tail
+   current (1:6 mirrors of the comparator bias, about 22 uA) into 25 kohm loads, with the same
+   gain and output level and half the pole. A search strobed every 200 ns, as the controller
+   strobes, then ends within one or two 0.016 dB steps of the 100 ns search at every seed (ss_hot,
+   seeds 1 to 20). A preamplifier pair of four times the area (640/3 um) with 4 pF hold caps and
+   20 uA sinks slowed again and spread the comparator's offset to 0.48 mV, so it was not kept.
+
+Detector time constant of 27 ns
+   The larger followers and the larger preamplifier gates on the hold nodes took the detector
+   bench's time constant to 26.9 ns at ss_hot_rhigh, against 25 ns. Five sink units gave 22.2 ns
+   and six 19.5 ns, so each sink is six units (about 11 uA). The ripple is 7 to 9 mV, about
+   twice the earlier, because the follower's gate-source capacitance doubled.
+
+Reference detector drifting through the trim
+   With 5.4 pF coupling caps the trim bench at tt read 0.49 mV of reference-detector drift
+   between the bit-4 and bit-0 strobes, against 0.4 mV. idet charges both coupling caps through
+   rtop and the mirror diode, about 10 kohm, so the gates settle with a tail near 120 ns, twice
+   the earlier. The trim started 1.04 us after en. It now starts at the datasheet's t_ready,
+   1.7 us after en, as a user starts it.
+
 Controller
 ----------
 

@@ -17,7 +17,10 @@ from nemtrim import spice
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 2.44e9
 PERIOD = 50e-9
-T_READY = 1000e-9
+# Start the trim at the datasheet's t_ready, as a user does. The detectors' gate bias charges
+# both 5.4 pF coupling caps from idet through rtop, a tail of about 120 ns that a start 1 us
+# after en still showed as 0.5 mV of drift at tt.
+T_READY = 1700e-9
 EN_RISE = 60e-9
 RFIN_PEAK = 20e-3
 REFIN_PEAK = 112e-3
