@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_controller.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch crossings plots noise-breakdown dac-mismatch datasheet datasheet-plots model-compare flow flow-plot signoff clean
+.PHONY: all rtl layout extract layout-plot test test-sar trim-cases trim-mismatch decision-port crossings plots noise-breakdown dac-mismatch datasheet datasheet-plots model-compare flow flow-plot signoff clean
 
 all: rtl layout extract
 
@@ -46,6 +46,9 @@ trim-cases: all
 
 trim-mismatch: all
 	python3 tools/trim_mismatch.py
+
+decision-port: all
+	python3 tools/decision_port.py
 
 crossings: all
 	python3 tools/crossings.py

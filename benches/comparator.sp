@@ -16,8 +16,9 @@ xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 * tones, 56 mV peak from 25 ohm on each input
 * The comparator sits on the detector pair's outputs, so its kickback meets the followers, sinks
 * and hold caps with their mismatch. Its offset is the output difference at which it flips, found
-* by searching the tone ratio. probe steps the output tone to -0.5 and +0.5 dB for the slope.
-vprobe probe 0 pwl(0 0 201n 0 202n -0.5 351n -0.5 352n 0.5 501n 0.5 502n 0)
+* by searching the tone ratio. probe holds the output tone at -0.5 dB from the start and at
+* +0.5 dB from 203 ns for the slope, each for 150 ns before its window, and at 0 dB from 403 ns.
+vprobe probe 0 pwl(0 -0.5 202n -0.5 203n 0.5 402n 0.5 403n 0)
 bta ta 0 v = 0.112 * pow(10, (v(xs) + v(probe)) / 20) * sin(2 * pi * 2.44e9 * time)
 rsa ta ina 50
 rta ina 0 50
@@ -31,8 +32,8 @@ xcmp vdd 0 strobe vdo vdr cmp icmp strongarm
 * successive approximation on the tone ratio, as in the decision bench
 * search is set to 0 for the second run, which holds the ratio at the offset and 0.5 mV either side.
 vsearch search 0 1
-vwin win 0 pulse(0 1 612n 1n 1n 9n 100n)
-bsize size 0 v = (time > 600n) * (time < 1400n) * 2 * pow(0.5, floor((time - 600n) / 100n))
+vwin win 0 pulse(0 1 512n 1n 1n 9n 100n)
+bsize size 0 v = (time > 500n) * (time < 1300n) * 2 * pow(0.5, floor((time - 500n) / 100n))
 bsar 0 xs i = v(search) * v(win) * v(size) * (v(cmp) > 0.5 * {vdd} ? -1 : 1) * 1n / 10n
 cxs xs 0 1n
 rxs xs 0 1t
@@ -41,13 +42,15 @@ rxs xs 0 1t
 save v(vdo) v(vdr) v(xs) v(cmp) v(strobe) v(xcmp.dx) v(xcmp.dy) v(vdd)
 
 * find the offset
-tran 40p 1.4u
+tran 40p 1.3u
+
+* average over the 50 ns (122 RF periods) before a strobe, after the last strobe's kick
 let diff = v(vdo) - v(vdr)
-meas tran lower avg diff from=300.082n to=350n
-meas tran upper avg diff from=450.082n to=500n
-meas tran at_threshold avg diff from=1350.082n to=1400n
-meas tran common_mode avg v(vdr) from=1350.082n to=1400n
-meas tran threshold_db find v(xs) at=1390n
+meas tran lower avg diff from=150n to=200n
+meas tran upper avg diff from=350n to=400n
+meas tran at_threshold avg diff from=1250n to=1300n
+meas tran common_mode avg v(vdr) from=1250n to=1300n
+meas tran threshold_db find v(xs) at=1290n
 if (common_mode eq 0) or (upper eq lower)
   echo "comparator: measurement failed"
   quit 1

@@ -2,10 +2,13 @@ decision path threshold and slope
 .include ../circuit/nemtrim.sp
 .include ../circuit/bias.sp
 .include ratio_search.sp
+.include decision_port.sp
 
 * supply and detector bias from the core's bias master
 * The run starts from the operating point, so the bias is settled. The slice drivers are left out,
-* which more than halves the run. They draw no current from the master.
+* which more than halves the run. They draw no current from the master. The master's schematic
+* stands in for the extracted one: idet 10% high, or the extracted capacitance on idet, pbias and
+* pref, left the nominal thresholds at tt and ss_hot unchanged.
 vdd vdd 0 {vdd}
 iiref vdd iref 20u
 rref vdd iref 10meg
@@ -18,14 +21,21 @@ vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 24n 100n)
 rclk clk_src clk_in 50
 xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 
-* tones, 56 mV peak from 25 ohm on each input
-* The output tone is scaled by xs + probe in dB. probe holds it at -0.5 dB from the start, at
-* +0.5 dB from 203 ns for the slope and at 0 dB from 353 ns, each held for 150 ns, and xs is the
-* search that follows. Probes held 100 ns read the slope 5% low at tt.
-vprobe probe 0 pwl(0 -0.5 202n -0.5 203n 0.5 352n 0.5 353n 0)
-bta ta 0 v = 0.112 * pow(10, (v(xs) + v(probe)) / 20) * sin(2 * pi * 2.44e9 * time)
-rsa ta ina 50
-rta ina 0 50
+* output tone on rfout as the amplifier drives it
+* output_port (decision_port.sp, generated from the extracted core) is the amplifier's Thevenin
+* equivalent at 2.44 GHz at its trimmed code at tt, in parallel with the mixer's 50 ohm, with the
+* amplifier's phase against the refin tone. Its level puts the same tone on rfout and refin at
+* 0 dB. Turning the tone through 180 degrees, or a 40 - 10j ohm source, moved the thresholds by
+* at most 0.06 dB over seeds 1 to 4 at tt and ss_hot, so every corner takes the port of tt (the
+* others lie within 2 ohm and 19 degrees of it) and the harmonics are left out.
+* The tone is scaled by xs + probe in dB. probe holds it at -0.5 dB from the start, at +0.5 dB
+* from 203 ns for the slope and at 0 dB from 403 ns, each for 150 ns before its window, and xs is
+* the search that follows. Probes held 100 ns read the slope 5% low at tt.
+vprobe probe 0 pwl(0 -0.5 202n -0.5 203n 0.5 402n 0.5 403n 0)
+bratio ratio 0 v = v(xs) + v(probe)
+xport ratio ina output_port
+
+* reference tone on refin, 0.112 V from 50 ohm and terminated in 50 ohm on the board
 btb tb 0 v = 0.112 * sin(2 * pi * 2.44e9 * time)
 rsb tb inb 50
 rtb inb 0 50
@@ -41,17 +51,18 @@ xsearch cmp xs vdd ratio_search
 save v(vdo) v(vdr) v(xs) v(cmp)
 
 * 50 ps steps, eight a period: against 40 ps the thresholds moved at most one search step
-* (0.03 dB) over 8 seeds at tt, ss_hot and ss_cold and the slope by 0.1%, for a fifth less time
-tran 50p 1.5u
+* (0.03 dB) over 8 seeds at tt, ss_hot and ss_cold and the slope by 0.1%, for a fifth less time.
+* The run takes about 11 s on one thread at tt.
+tran 50p 1.6u
 
-* average over 122 whole RF periods (50 ns) before a strobe
+* average over the 50 ns (122 RF periods) before a strobe, after the last strobe's kick
 let diff = v(vdo) - v(vdr)
-meas tran equal avg diff from=450.082n to=500n
-meas tran lower avg diff from=150.082n to=200n
-meas tran upper avg diff from=300.082n to=350n
-meas tran at_threshold avg diff from=1450.082n to=1500n
-meas tran common_mode avg v(vdr) from=450.082n to=500n
-meas tran threshold_db find v(xs) at=1490n
+meas tran lower avg diff from=150n to=200n
+meas tran upper avg diff from=350n to=400n
+meas tran equal avg diff from=550n to=600n
+meas tran at_threshold avg diff from=1550n to=1600n
+meas tran common_mode avg v(vdr) from=550n to=600n
+meas tran threshold_db find v(xs) at=1590n
 if (common_mode eq 0) or (equal eq 0) or (upper eq lower)
   echo "decision: measurement failed"
   quit 1

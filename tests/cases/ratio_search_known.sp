@@ -4,8 +4,8 @@ ratio search against a comparator with a known threshold
 
 vdd vdd 0 1.8
 
-* comparator latched at each strobe, 500 ns on
-vsample sample 0 pulse(0 1 500n 0.1n 0.1n 9n 100n)
+* comparator latched at each strobe, 600 ns on
+vsample sample 0 pulse(0 1 600n 0.1n 0.1n 9n 100n)
 bhold 0 held i = v(sample) * (v(xs) - v(held)) * 10m
 chold held 0 1p
 rhold held 0 1t
@@ -14,8 +14,8 @@ bcmp cmp 0 v = v(held) > threshold ? 1.8 : 0
 xsearch cmp xs vdd ratio_search
 
 .control
-tran 0.5n 1.5u
-meas tran threshold_db find v(xs) at=1490n
+tran 0.5n 1.6u
+meas tran threshold_db find v(xs) at=1590n
 echo "threshold_db = $&threshold_db"
 .endc
 .end
