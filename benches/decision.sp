@@ -25,9 +25,10 @@ xclk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__clkbuf_2
 * output_port (decision_port.sp, generated from the extracted core) is the amplifier's Thevenin
 * equivalent at 2.44 GHz at its trimmed code at tt, in parallel with the mixer's 50 ohm, with the
 * amplifier's phase against the refin tone. Its level puts the same tone on rfout and refin at
-* 0 dB. Turning the tone through 180 degrees, or a 40 - 10j ohm source, moved the thresholds by
-* at most 0.06 dB over seeds 1 to 4 at tt and ss_hot, so every corner takes the port of tt (the
-* others lie within 2 ohm and 19 degrees of it) and the harmonics are left out.
+* 0 dB. Turning the tone through 180 degrees moved the thresholds by at most 0.06 dB and the slope
+* by 0.2% over seeds 1 to 4 at tt and ss_hot, and a 40 - 10j ohm source in place of 25 ohm moved
+* them by at most 0.09 dB, so every corner takes the port of tt (the others lie within 2 ohm and
+* 19 degrees of it) and the harmonics are left out.
 * The tone is scaled by xs + probe in dB. probe holds it at -0.5 dB from the start, at +0.5 dB
 * from 203 ns for the slope and at 0 dB from 403 ns, each for 150 ns before its window, and xs is
 * the search that follows. Probes held 100 ns read the slope 5% low at tt.

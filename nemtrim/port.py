@@ -18,7 +18,7 @@ LINK_OPEN = 1e9
 # Agreement that the bench needs with the circuit's port
 # Over the nominal sample and seeds 1 to 4 at tt and ss_hot, turning the output tone through
 # 180 degrees moved the threshold by at most 0.06 dB, and a source of 40 - 10j ohm in place of
-# 25 ohm by at most 0.06 dB, so these keep the emulation's own error near 0.01 dB. The level
+# 25 ohm by at most 0.09 dB, so these keep the emulation's own error near 0.02 dB. The level
 # sets 0 dB and moves the threshold one for one.
 IMPEDANCE_TOLERANCE_OHM = 2.0
 PHASE_TOLERANCE_DEG = 20.0
@@ -207,7 +207,9 @@ def emulation_text(port, provenance):
 * rfout tone against refin      {port.phase_deg:.1f} deg
 * open-circuit level at 0 dB    {port.level_v * 1e3:.2f} mV peak
 .subckt output_port level out peak={abs(source):.6g} phase={cmath.phase(source):.6g} resistance={resistance:.6g} {kind}={value:.6g}
-bsource source 0 v = {{peak}} * pow(10, v(level) / 20) * sin(2 * pi * {FREQUENCY:g} * time + {{phase}})
+* The tone is held off in the operating point: at its phase it would start from a DC level,
+* which the coupling caps would hold and then release through the detector bias for hundreds of ns.
+bsource source 0 v = {{peak}} * pow(10, v(level) / 20) * sin(2 * pi * {FREQUENCY:g} * time + {{phase}}) * (time > 0)
 rsource source out {{resistance}}
 {SHUNTS[kind]}
 .ends output_port
