@@ -53,7 +53,7 @@ save v(vdo) v(vdr) v(xs) v(cmp)
 
 * 50 ps steps, eight a period: against 40 ps the thresholds moved at most one search step
 * (0.03 dB) over 8 seeds at tt, ss_hot and ss_cold and the slope by 0.1%, for a fifth less time.
-* The run takes about 11 s on one thread at tt.
+* At tt the run takes 32,360 time points, about 12 s on one thread.
 tran 50p 1.6u
 
 * average over the 50 ns (122 RF periods) before a strobe, after the last strobe's kick

@@ -504,3 +504,75 @@ Model counted 30 slices always on
    5.88 dB, and at code 00000 it claimed 0.19 dB more reach than the circuit has. The model and
    the controller's bench now count 32 + code, and a pytest case reads stage2.sp and bias.sp,
    as lna_core wires them, and ties the count to the model.
+
+Decision bench drove rfout from an ideal source
+   The whole-circuit trim under mismatch (``make trim-mismatch``, extracted core, seeds 1 to 8)
+   spread 0.38 to 0.41 dB, about twice the 0.17 to 0.22 dB that the decision bench gave over the
+   same seeds. The bench drove both detectors from in-phase 25 ohm sources, while in the circuit
+   the amplifier drives rfout. An AC run of the extracted core at tt (code 01100, with the
+   mixer's 50 ohm and the detector pair on rfout) gives a source of 24.6 - 1.7j ohm and a tone
+   125 degrees behind refin. At the other corners the source stays within 2 ohm and the phase
+   within 19 degrees of tt. Over the nominal sample and seeds 1 to 4 at tt and ss_hot, turning
+   the tone through 180 degrees moved the threshold by at most 0.06 dB, and a 40 - 10j ohm source
+   by at most 0.09 dB. The bench now drives rfout through the port of tt, which ``make
+   decision-port`` writes into benches/decision_port.sp. A pytest case fails when the extracted
+   core's port leaves it by more than 2 ohm, 20 degrees or 0.02 dB of level. Over seeds 1 to 20
+   at the five corners the port moves each threshold by at most 0.06 dB and the sigma by at most
+   0.007 dB. The spread came from the draw, not from the ports: seeds 9 to 20 alone give 0.33 to
+   0.50 dB. The port's bench gives (``signoff sim signoff/nemtrim.toml decision --corner
+   tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 20 -j 3``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sigma, seeds 1 to 8 (dB)
+        - Sigma, seeds 1 to 20 (dB)
+        - Mean (dB)
+        - Slope (mV/dB)
+      * - tt
+        - 0.18
+        - 0.35
+        - 0.08
+        - 2.28
+      * - ss_hot
+        - 0.22
+        - 0.43
+        - 0.06
+        - 1.97
+      * - ss_hot_rhigh
+        - 0.18
+        - 0.36
+        - 0.07
+        - 2.09
+      * - ss_cold
+        - 0.17
+        - 0.29
+        - 0.06
+        - 2.63
+      * - ff_cold
+        - 0.17
+        - 0.29
+        - 0.05
+        - 2.64
+
+Slope window held a strobe
+   The decision bench's upper window (300.082 to 350 ns) held the strobe at 300 ns, so the
+   comparator's kick entered decision_slope_mv_db, and every window spanned 49.918 ns, which is
+   no whole number of 2.44 GHz periods. With the same source, the slope read 0.3 % low at tt,
+   0.45 % at ss_hot and 0.8 % at ss_hot_rhigh (nominal). Every window is now the 50 ns
+   (122 periods) before a strobe: 150 to 200, 350 to 400 and 550 to 600 ns for the probes and
+   1550 to 1600 ns at the threshold. The +0.5 dB probe is held to 402 ns, so the search starts at
+   600 ns and the deck runs to 1.6 us. At tt it takes 32,360 time points against 30,342, about
+   12 s on one thread. The comparator bench's lower window held the same strobe. Its probes now
+   follow the decision bench's, its search starts at 500 ns and it ends at 1.3 us. Its slope rose
+   0.4 % at tt and its offset moved by less than 0.001 mV at the five corners (nominal).
+
+Output tone started from a DC level
+   The first emulated port put the amplifier's phase inside its sine, so in the operating point
+   the source sat at -0.86 of its peak. The coupling caps held that level and released it through
+   the detector bias after the start. At ss_hot_rhigh both detectors began 3 mV high and were
+   still settling through the probes (vdr at 401.7, 399.2 and 398.8 mV in the three windows of
+   seed 1), and the slope read 1.95 mV/dB in place of 2.09 mV/dB, with a sigma of 0.028 mV/dB
+   over 20 seeds in place of 0.002 mV/dB. The port now holds its tone off in the operating point,
+   which gives a slope sigma of 0.0014 mV/dB at ss_hot_rhigh.
