@@ -64,12 +64,15 @@ def sigma_agreement(model_sigma, model_samples, sigma, samples):
     if model_sigma <= 0 or sigma <= 0:
         return [f"A sigma of zero cannot be compared (model {model_sigma:.3f} dB, transistors {sigma:.3f} dB).", ""]
     ratio_low, ratio_high = sampling.ratio_bounds(model_samples, samples)
-    verdict = "agree" if sampling.agree(model_sigma, model_samples, sigma, samples) else "differ"
+    if sampling.agree(model_sigma, model_samples, sigma, samples):
+        verdict = "agree within their sampling error"
+    else:
+        verdict = "differ by more than their sampling error"
     return [f"With {percent} confidence the model's true sigma lies between {model_low * model_sigma:.2f} and "
             f"{model_high * model_sigma:.2f} dB ({model_samples} samples) and the transistors' between "
             f"{low * sigma:.2f} and {high * sigma:.2f} dB ({samples} samples). The ratio of the two sigmas is "
             f"{model_sigma / sigma:.2f}, against the band of {ratio_low:.2f} to {ratio_high:.2f}, so the two "
-            f"sigmas {verdict} within their sampling error.", ""]
+            f"sigmas {verdict}.", ""]
 
 
 def table(header, rows):

@@ -41,7 +41,7 @@ refin ---------------------------> detector pair <------------------------------
 
 ## Trimming
 
-1. Raise en and wait t_ready, 1.7 us. The startup bench gives 0.94 to 1.55 us over the five corners in the run named under Results, set by the supply current settling within 1 %. The detectors settle within 1 us with both tones applied, and the trim bench starts its trim 1 us after en, earlier than you need to.
+1. Raise en and wait t_ready, 1.7 us. The startup bench gives 0.94 to 1.55 us over the five corners in the run named under Results, set by the supply current settling within 1 %. The detectors' gate bias settles last: a trim started 1 us after en saw the reference detector move 0.5 mV during the trim at tt, so the trim bench starts its trims 1.7 us after en, as you do.
 2. Apply -30 dBm at 2.44 GHz to rfin and -15 dBm, coherent, to refin.
 3. Raise trim_start just after a rising clk edge. The next rising edge is E0.
 4. Keep both tones until done rises, 19.5 periods (975 ns) later.
