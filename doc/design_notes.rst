@@ -345,10 +345,11 @@ Decision error of 0.35 dB over 20 samples
    pair (0.435 mV). Within the comparator the preamplifier pair carried 0.45 mV, the second stage
    0.28 mV and the first-stage loads 0.20 mV, and within the pair the followers carried 0.42 mV.
    Every one of them is set by area, so the followers, the coupling caps, both preamplifier pairs
-   and the loads were enlarged (notes below). The decision bench then gives 0.17 to 0.24 dB over
-   20 samples at the five corners (old bench, schematic blocks, circuits before the port
-   emulation), against the row's 0.3 dB. The hot corners stay above the 0.2 dB aim because the
-   slope falls to about 1.9 mV/dB at 85 C.
+   and the loads were enlarged (notes below). The decision bench, with the amplifier's port on
+   rfout, then gives 0.194 (tt), 0.248 (ss_hot), 0.223 (ss_hot_rhigh), 0.170 (ss_cold) and
+   0.167 dB (ff_cold) over seeds 1 to 20, against the row's 0.3 dB, with a detector offset of
+   0.31 mV and a comparator offset of 0.28 to 0.35 mV. The hot corners stay above the 0.2 dB aim
+   because the slope falls from 2.15 mV/dB at tt to 1.85 mV/dB at ss_hot.
 
 Body tied to the follower's source (attempt)
    With each follower's body on its own source, as an isolated p-well allows, the decision bench
@@ -359,10 +360,9 @@ Body tied to the follower's source (attempt)
 
 Comparator offset cancellation (not built)
    The scheme considered stores the preamplifier's output offset on two 1 pF MIMs between the
-   second stage and the latch gates. An az line from the controller, high while no trim runs and
-   from the falling edge that registers each bit to the next falling edge (E2.5 to E3.5 for bit
-   4's successor), shorts the two hold nodes with one NMOS switch and holds the latch gates at
-   vss. It is released 125 ns before the next strobe (75 ns before bit 4's, at E0.5), and a
+   second stage and the latch gates. An az line from the controller is high while no trim runs
+   and from the falling edge that registers each bit to the next falling edge (E2.5 to E3.5 after
+   bit 4). It shorts the two hold nodes with one NMOS switch and holds the latch gates at vss. It is released 125 ns before the next strobe (75 ns before bit 4's, at E0.5), and a
    disturbance it leaves on the hold nodes is proportional to vdo - vdr, so it does not move the
    threshold. A prototype in a scratch copy, with az 25 to 50 ns after each of the decision
    bench's 100 ns strobes, spread the thresholds by 3.6 dB (tt, 20 seeds). The preamplifier's two
@@ -394,6 +394,45 @@ Reference detector drifting through the trim
    rtop and the mirror diode, about 10 kohm, so the gates settle with a tail near 120 ns, twice
    the earlier. The trim started 1.04 us after en. It now starts at the datasheet's t_ready,
    1.7 us after en, as a user starts it.
+
+Trim spread wider than the decision bench at tt and ff_cold (open)
+   ``make trim-mismatch`` on the resized path gives post-trim sigmas of 0.35 dB at tt, 0.25 dB
+   at ss_hot and 0.28 dB at ff_cold over seeds 1 to 8, against decision_offset's 0.19, 0.25 and
+   0.17 dB over seeds 1 to 20. At tt and ff_cold the ratio lies outside the band that two draws
+   of one spread give in 90 % of cases (0.54 to 1.59). Seed 7 carries it at every corner: it
+   trims 0.88 dB high at tt and 0.62 dB high at ff_cold. To find out whether the circuit adds an
+   offset that the bench lacks, the trim deck's netlist was run from its operating point with en
+   high, the controller held in reset at code 10000 and both tones on, over seeds 1 to 40 at tt.
+   The pair's offset at equal amplitude (vdo - vdr less 2.22 mV/dB times the tone ratio at the
+   pins) has a sigma of 0.43 mV there, and it follows the static offset without tones seed by
+   seed. The static offset is the followers' threshold difference plus 0.04 mV for each 0.1 % of
+   sink mismatch, with the same two coefficients in the decision bench's netlist, where 80 seeds
+   give 0.34 mV and seeds 1 to 20 give 0.31 mV. The tones, the ports and the amplifier's second
+   harmonic on rfout (4.0 to 4.6 %, nearly the same at every seed) add nothing that shows.
+   The two netlists take different draws, and seed 7 of the trim deck draws a follower pair
+   0.80 mV apart (about 2.1 sigma) with a comparator offset of the same sign. Its traces show the
+   latch keeping bit 0 with +5.9 mV between sp and sn, because its input pair drew 6.6 mV apart
+   (3.2 sigma of a 16/1 um pair). The resized preamplifier has a gain near 20 in the circuit
+   (4.6 and 4.4 a stage, moderate inversion at twice the current), not 36, so the latch now
+   adds about 0.13 mV sigma at the input (decision bench, seeds 1 to 20, latch mismatch removed
+   by raising its mult). A larger latch pair is the next lever and was not tried. The nominal circuit
+   also reads -0.20 mV at equal amplitude, about -0.09 dB, which the bench does not show.
+
+Post-trim gain sits below 15 dB
+   The larger coupling caps load refin with about 0.54 pF, so the reference tone falls from
+   56.2 to 54.9 mV at the pin, and the trim, which sets rfout equal to refin, lands at 14.85 dB
+   on the nominal sample at tt in place of 15.0 dB. The trim-mismatch means are 14.95 (tt), 14.82
+   (ss_hot) and 14.90 dB (ff_cold). The model targets 15 dB and does not see the reference pin's
+   loading, so its means sit 0.13 to 0.19 dB above the transistors'.
+
+Run time of the decision and model runs
+   On one thread at tt (nominal) the decision deck takes 32,352 time points and 98,433
+   iterations, 15.7 s on a loaded machine. A model run at tt took 12.3 s with one other
+   simulation on the machine (2.8 s the block deck, 9.5 s the decision deck) and 23.4 s with
+   eight runs side by side. The trim's transient now runs
+   to 2.95 us in place of 2.25 us because the trim starts at t_ready: 632 to 656 s a run at tt
+   with eight runs side by side, against 547 s for the shorter transient. The sink fault now
+   reruns model_trim_nominal, five runs in place of the eighty of model_trim_spread.
 
 Controller
 ----------

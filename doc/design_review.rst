@@ -7,11 +7,14 @@ first whole circuit was then read as netlists and traces and run with mismatch o
 findings 10 to 14. A review of the plan for the drawn core, the model and the controller's
 sign-off gave findings 15 to 19. A review of the specification as built, with every part in
 place, gave findings 20 to 23. A review of the stage-1 bias under mismatch and of the trim's
-reach at the end corners gave findings 24 to 28. The table keeps each finding with its failing
+reach at the end corners gave findings 24 to 28, and a review of the trim's own error gave
+findings 29 to 32. The table keeps each finding with its failing
 case, its severity, the fix and the run that covers it. Results name the run that produced them,
 and come from the extracted core unless the result says otherwise. "The sign-off run of
 a1dfb15" is ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/nemtrim.toml`` on a
-fresh clone of commit a1dfb15 after ``make all`` (2026-12-24), both SIGNOFF PASS. A failing case
+fresh clone of commit a1dfb15 after ``make all`` (2026-12-24), both SIGNOFF PASS, and "the
+sign-off run of 4110e8c" is the same pair of runs made by .ci/run on a fresh clone of 4110e8c
+(2026-12-24, CI=true, empty HOME), both SIGNOFF PASS. A failing case
 quotes the circuits on which it was found; the circuits and the layout of a1dfb15 are those of
 every result that names no other commit.
 
@@ -109,7 +112,7 @@ every result that names no other commit.
        straight on the hold caps. The gain at the reached code is taken in the trim's own netlist,
        so on the sample that was trimmed. The decision path is measured as one block in dB.
      - ``make trim-mismatch`` (8 seeds at tt, ss_hot and ff_cold, doc/trim_mismatch.rst); decision bench,
-       row decision_offset (8 seeds at each corner)
+       row decision_offset (8 seeds at each corner until 4110e8c, 20 since)
      - ``make trim-mismatch`` on the extracted core (doc/trim_mismatch.rst, circuits of a1dfb15): tt 8 seeds 14.27 to 15.75 dB, mean 14.99 dB, sigma 0.40 dB; ss_hot 14.10 to 15.29 dB, mean 14.90 dB, sigma 0.38 dB, one seed at code 11111 (15.21 dB); ff_cold 14.47 to 15.93 dB, mean 15.11 dB, sigma 0.41 dB. On the circuits of ea6ffba the tt and ss_hot sigmas were 0.42 and 0.31 dB. Row decision_offset (the sign-off run of a1dfb15): sigma 0.17 to 0.22 dB over the five corners (0.22 dB at ss_hot).
    * - 11
      - The detectors' DC level still rose through the trim (2 to 3 mV between the bit-4 and bit-0
@@ -172,7 +175,7 @@ every result that names no other commit.
        3.2 dB at three sigma.
      - serious
      - The decision path's sigma over its in-circuit slope is held at 0.5 dB at every corner.
-     - decision bench (decision_offset, 8 seeds at each corner); ``make trim-mismatch``
+     - decision bench (decision_offset, 8 seeds at each corner until 4110e8c, 20 since); ``make trim-mismatch``
      - Row decision_offset (the sign-off run of a1dfb15): 0.18 (tt), 0.22 (ss_hot), 0.18 (ss_hot_rhigh), 0.17 (ss_cold) and 0.17 dB (ff_cold), against 0.5 dB. ``make trim-mismatch`` (circuits of a1dfb15): post-trim sigma 0.40 dB at tt, 0.38 dB at ss_hot and 0.41 dB at ff_cold over 8 seeds.
    * - 18
      - The seed-by-seed thresholds were stated in an order that made them contradict the codes
@@ -334,3 +337,67 @@ every result that names no other commit.
      - trim_reach_top, trim_reach_bottom
      - The sign-off run of a1dfb15: 15.08 and 14.72 dB; model_trim_spread at ff_cold 14.30 to
        15.51 dB.
+   * - 29
+     - The transistor trims spread twice as far as the decision bench predicted: post-trim sigma
+       0.40, 0.38 and 0.41 dB at tt, ss_hot and ff_cold over 8 seeds (circuits of a1dfb15),
+       against 0.17 to 0.22 dB. The bench drew seeds 1 to 8 at every corner, whose detector
+       offsets at tt were all negative, and it drove rfout from an ideal in-phase source.
+     - serious
+     - decision_offset is held on seeds 1 to 20, at most 0.3 dB, which on the old path read
+       0.29 to 0.43 dB. The decision bench drives rfout through the amplifier's port at its
+       trimmed code (24.6 - 1.7j ohm, 125 degrees behind refin), which moved each threshold by at
+       most 0.06 dB. The followers, coupling caps, both preamplifier pairs and all four loads
+       were enlarged, with six-unit sinks and twice the preamplifier current. The trim bench
+       reads out/ref from rfout and refin after done, beside vdo - vdr.
+     - decision_offset (20 samples, five corners); ``make trim-mismatch``; ``make
+       model-compare``; tests/test_decision_port.py (the port against the extracted core)
+     - The sign-off run of 4110e8c: decision_offset 0.194 (tt), 0.248 (ss_hot), 0.223
+       (ss_hot_rhigh), 0.170 (ss_cold) and 0.167 dB (ff_cold). ``make trim-mismatch`` (circuits
+       of 4110e8c): post-trim sigma 0.35, 0.25 and 0.28 dB at tt, ss_hot and ff_cold over seeds
+       1 to 8, every sample within 14.46 to 15.75 dB. At tt and ff_cold that is outside the 90 %
+       band of the decision bench's sigma (ratios 1.80 and 1.68 against at most 1.59). Seed 7
+       carries it, trimmed 0.88 dB high at tt. Over seeds 1 to 40 of the trim deck's own netlist
+       the pair's offset at equal amplitude is 0.43 mV against 0.31 to 0.34 mV in the bench's
+       netlist, with the same dependence on the followers' thresholds in both, so the
+       difference is the draw. Not met at tt and ff_cold, and listed in signoff/pending.
+   * - 30
+     - The plan asked for the specification's 4 mV/dB. A follower with its body at vss shifts by
+       Ut·ln I0(A/(n·Ut)), 2.2 to 2.7 mV/dB at 50 mV of gate amplitude, and a follower with its
+       body on its source scales its own offset with its slope. At 2.3 mV/dB a decision error of
+       0.2 dB needs about 0.46 mV of combined offset against 0.71 mV, about 2.4 times the area
+       in both pairs, which loads the coupling divider and the hold nodes.
+     - moderate
+     - The decision error is held in dB (aim 0.2 dB, row at most 0.3 dB over 20 samples). The
+       body-tied follower was tried and not built (slope 2.54 mV/dB, offset 0.52 mV, 0.335 dB at
+       tt), and the comparator's offset cancellation was tried in a scratch copy and not built
+       (doc/design_notes.rst). Six-unit sinks bring the detector time constant back under
+       25 ns.
+     - decision_offset; detector_settling; comparator_decision; sparam and gain rows
+     - The sign-off run of 4110e8c: slope 2.15 (tt) to 1.85 mV/dB (ss_hot), detector offset
+       sigma 0.31 mV and comparator 0.30 mV over 20 seeds at tt (0.44 and 0.56 mV before),
+       detector time constant at most 19.5 ns (ss_hot_rhigh), comparator decision at most
+       3.1 ns (ss_cold), S11 at most -10.8 dB, mu at least 1.032. The aim of 0.2 dB is met at tt,
+       ss_cold and ff_cold and missed at ss_hot (0.248 dB) and ss_hot_rhigh (0.223 dB).
+   * - 31
+     - The work adds 60 decision runs, a heavier decision deck in each of the model's 160 runs
+       and a trim that starts 0.7 us later, against CI at 1,366 s: a count gave 1,900 to
+       2,400 s against 30 minutes.
+     - moderate
+     - The planted sink fault is aimed at a new nominal model row, model_trim_nominal
+       (post-trim gain within 15 ± 0.5 dB at the five corners), so it reruns five model runs
+       in place of eighty. The decision deck and a model run were timed and their counts written
+       into doc/design_notes.rst.
+     - CI's wall time on a fresh clone
+     - CI on a fresh clone of 4110e8c (CI=true, empty HOME, quiet machine): 966 s, with nemtrim's
+       spec in 863 s and its faults in 50 s. The sink fault moves model_trim_nominal to 12.48 dB
+       at tt and 10.97 dB at ss_hot. One decision deck at tt takes 32,352 time points.
+   * - 32
+     - A post-trim sigma judged on 8 seeds that three corners share, against a 0.25 dB bound,
+       passes a design exactly on target only about three times in four.
+     - moderate
+     - The gate is decision_offset over 20 samples. doc/trim_mismatch.rst and
+       doc/model_compare.rst give each 8-seed sigma with its 90 % interval and state whether it
+       agrees with the 20-sample sigma within the F band.
+     - doc/trim_mismatch.rst; doc/model_compare.rst
+     - See finding 29: the 8-seed sigma agrees at ss_hot and not at tt and ff_cold, and the
+       model's sigma (0.18, 0.17 and 0.13 dB) agrees with the transistors' at ss_hot only.

@@ -58,70 +58,74 @@ Magic extracts the core finger by finger, about 1,200 devices, and the whole-cir
 
 ## Results
 
-Figures on the extracted core come from `signoff run signoff/lna_core.toml` and `signoff run signoff/nemtrim.toml` on a fresh clone of commit a1dfb15 (2026-12-24, after `make all`; 35 s and 1,458 s of wall time alone on 8 cores), the two runs that .ci/run makes. Both ended in SIGNOFF PASS: spec 28 of 28 items and faults 3 of 3 for nemtrim, and DRC, LVS, extraction, spec and the planted layout fault for lna_core. That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics. doc/datasheet.rst, generated from the same run by `make datasheet`, gives every row with its source.
+Figures on the extracted core come from `signoff run signoff/lna_core.toml` and `signoff run signoff/nemtrim.toml` as .ci/run makes them on a fresh clone of commit 4110e8c (2026-12-24, CI=true, empty HOME, alone on 8 cores): 30 s and 914 s of wall time, 966 s for the whole of CI. Both ended in SIGNOFF PASS: spec 29 of 29 items and faults 3 of 3 for nemtrim, and DRC, LVS, extraction, spec and the planted layout fault for lna_core. That run simulates lna_core from its extraction with the parallel fingers merged, and the detectors, comparator and controller bridge from their schematics, so signoff marks every nemtrim row as met on the schematic. doc/datasheet.rst, generated from the same run by `make datasheet`, gives every row with its source.
 
-The last column comes from the core's schematic, which carries no wire-load estimates: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel stage1 --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of a1dfb15 (2026-12-24). The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
+The last column comes from the core's schematic, which carries no wire-load estimates: `signoff sim signoff/nemtrim.toml startup sparam noise compression dac trimlevel stage1 --schematic --samples 0` and `signoff sim signoff/nemtrim.toml trim --corner tt --schematic --samples 0`, both on the circuits of 4110e8c (2026-12-24). The trim bench ran on the schematic at tt alone. The limits are the specification's; the power row holds at tt only, and the stretch and reported rows gate nothing. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low), ss_hot_rhigh (1.62 V, 85 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives high).
 
 | Row | Limit | tt | ss_hot | ss_hot_rhigh | ss_cold | ff_cold | Schematic |
 |---|---|---|---|---|---|---|---|
-| function_typical | 14 to 16 dB, tt | 15.01 |  |  |  |  | 14.79 (tt) |
-| gain_high | 14 to 16 dB | 15.01 | 14.96 | 14.91 | 14.96 | 14.97 | 14.79 (tt) |
-| gain_step | 10 to 14 dB | 12.14 | 12.07 | 11.95 | 12.05 | 12.29 | 12.26 (tt) |
+| function_typical | 14 to 16 dB, tt | 14.85 |  |  |  |  | 14.88 (tt) |
+| gain_high | 14 to 16 dB | 14.85 | 14.93 | 14.91 | 14.99 | 14.79 | 14.88 (tt) |
+| gain_step | 10 to 14 dB | 12.13 | 12.06 | 11.94 | 12.03 | 12.27 | 12.26 (tt) |
 | done_time | at most 1000 ns | 973.4 | 973.6 | 973.6 | 973.7 | 973.4 | 973.4 (tt) |
-| power | at most 20 mW, tt | 19.51 |  |  |  |  | 19.51 (tt) |
-| detector_drift | at most 0.4 mV | 0.019 | 0.021 | 0.008 | 0.051 | 0.089 | 0.006 (tt) |
+| power | at most 20 mW, tt | 19.57 |  |  |  |  | 19.82 (tt) |
+| detector_drift | at most 0.4 mV | 0.024 | 0.061 | 0.089 | 0.064 | 0.144 | 0.013 (tt) |
 | startup | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 |
 | noise_figure | at most 5.0 dB | 3.05 | 3.73 | 4.18 | 2.74 | 2.54 | 3.77 (ss_hot_rhigh) |
-| input_match | at most -8 dB | -13.9 | -14.3 | -11.0 | -11.5 | -10.9 | -11.6 (ss_hot) |
-| stability | at least 1.0 | 1.038 | 1.033 | 1.045 | 1.045 | 1.044 | 1.031 (ss_hot) |
-| compression | at least -20 dBm | -17.8 | -16.8 | -16.9 | -18.4 | -19.1 | -18.6 (ff_cold) |
-| dac_step | at most 0.3 dB | 0.260 | 0.262 | 0.263 | 0.261 | 0.262 | 0.268 (ff_cold) |
-| trim_level_linearity | at most 0.2 dB | 0.060 | 0.043 | 0.067 | 0.085 | 0.083 | 0.040 (ss_cold) |
-| detector_settling | at most 25 ns | 16.8 | 17.4 | 20.8 | 16.6 | 15.7 | no core in the bench |
-| comparator_decision | at most 10 ns | 1.76 | 2.40 | 2.85 | 4.59 | 1.27 | no core in the bench |
+| input_match | at most -8 dB | -13.9 | -14.3 | -11.0 | -11.5 | -10.8 | -11.6 (ss_hot) |
+| stability | at least 1.0 | 1.037 | 1.032 | 1.044 | 1.043 | 1.042 | 1.030 (ss_hot) |
+| compression | at least -20 dBm | -17.8 | -16.8 | -16.8 | -18.3 | -19.0 | -18.5 (ff_cold) |
+| dac_step | at most 0.3 dB | 0.259 | 0.261 | 0.263 | 0.260 | 0.261 | 0.268 (ff_cold) |
+| trim_level_linearity | at most 0.2 dB | 0.056 | 0.041 | 0.063 | 0.082 | 0.078 | 0.038 (ss_cold) |
+| detector_settling | at most 25 ns | 16.3 | 17.2 | 19.5 | 16.1 | 15.3 | no core in the bench |
+| comparator_decision | at most 10 ns | 1.22 | 1.81 | 1.96 | 3.14 | 0.81 | no core in the bench |
 | noise_figure_stretch | at most 3.5 dB, tt (stretch) | 3.05 |  |  |  |  | 2.84 (tt) |
 | input_match_stretch | at most -12 dB, tt (stretch) | -13.9 |  |  |  |  | -14.5 (tt) |
-| untrimmed_gain | reported | 15.58 | 13.02 | 14.23 | 16.54 | 17.70 | 15.35, 12.45, 14.50, 16.88, 18.00 |
-| dac_span | reported | 5.85 | 5.89 | 5.86 | 5.85 | 5.80 | 5.85, 5.87, 5.88, 5.87, 5.87 |
+| untrimmed_gain | reported | 15.41 | 12.86 | 14.06 | 16.36 | 17.51 | 15.24, 12.34, 14.41, 16.78, 17.89 |
+| dac_span | reported | 5.84 | 5.88 | 5.85 | 5.83 | 5.76 | 5.84, 5.86, 5.87, 5.86, 5.85 |
 
-In that run the trims reached codes 13 (tt), 28 (ss_hot), 20 (ss_hot_rhigh), 8 (ss_cold) and 3 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 13 as well. The detector and comparator benches use no extracted netlist (they take their bias from the bias master's schematic), so their figures are the same on either netlist. The stage1 bench gives the stage-1 current of the nominal sample on the schematic as 3.41 mA at tt, and 2.34 mA (ff_cold) to 4.40 mA (ss_hot) over the five corners, as the constant-gm bias sets it; on the extracted core the sign-off run draws it at tt only, under mismatch (stage1_current below).
+In that run the trims reached codes 13 (tt), 29 (ss_hot), 21 (ss_hot_rhigh), 9 (ss_cold) and 3 (ff_cold), with done 973 ns after trim_start at every corner; on the schematic the trim at tt reached code 14. After done the tone at rfout stood -0.11 to +0.09 dB from the one at refin. The trims land 0.01 to 0.21 dB below 15 dB because the detector pair's input capacitance, about 0.54 pF, takes the reference tone at the refin pin from 56.2 to 54.9 mV, and the trim sets rfout equal to refin. The detector and comparator benches use no extracted netlist (they take their bias from the bias master's schematic), so their figures are the same on either netlist. The stage1 bench gives the stage-1 current of the nominal sample on the schematic as 3.41 mA at tt, and 2.34 mA (ff_cold) to 4.40 mA (ss_hot) over the five corners, as the constant-gm bias sets it; on the extracted core the sign-off run draws it at tt only, under mismatch (stage1_current below).
 
 Mismatch, model and controller rows from the same run:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| decision_offset | decision.decision_offset_db, sigma of 8 seeds | at most 0.5 dB | 0.18 (tt), 0.22 (ss_hot), 0.18 (ss_hot_rhigh), 0.17 (ss_cold), 0.17 (ff_cold) |
-| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.44 mV, mean -0.20 mV |
-| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.56 mV, mean -0.04 mV |
-| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.259 to 0.280 dB |
+| decision_offset | decision.decision_offset_db, sigma of seeds 1 to 20, the same draws at every corner | at most 0.3 dB | 0.194 (tt), 0.248 (ss_hot), 0.223 (ss_hot_rhigh), 0.170 (ss_cold), 0.167 (ff_cold) |
+| detector_offset, detector_offset_mean | detector.offset_mv, 20 seeds at tt | reported | sigma 0.31 mV, mean -0.15 mV |
+| comparator_offset, comparator_offset_mean | comparator.offset_mv, 20 seeds at tt | reported | sigma 0.30 mV, mean -0.08 mV |
+| dac_step_mismatch | dac.max_step_db, 20 seeds at tt | at most 0.3 dB | 0.258 to 0.279 dB |
 | stage1_current | stage1.current_ma, sigma over mean of 20 seeds at tt | at most 0.05 | 0.030 |
-| trim_reach_top | dac.s21_code31_db at ss_hot, mean less three sigma of 20 seeds | at least 14.5 dB | 15.08 dB |
-| trim_reach_bottom | dac.s21_code0_db at ff_cold, mean plus three sigma of 20 seeds | at most 15.5 dB | 14.72 dB |
+| trim_reach_top | dac.s21_code31_db at ss_hot, mean less three sigma of 20 seeds | at least 14.5 dB | 14.92 dB |
+| trim_reach_bottom | dac.s21_code0_db at ff_cold, mean plus three sigma of 20 seeds | at most 15.5 dB | 14.55 dB |
 | untrimmed_gain_sigma | dac.gain_midscale_db, sigma of 20 seeds | reported | 0.12 (tt), 0.09 (ss_hot), 0.17 (ff_cold) dB |
 | model_noise_agreement | model.nf_error_db, nominal | at most 0.5 dB | 0.18 (tt), 0.17 (ss_hot), 0.30 (ss_hot_rhigh), 0.21 (ss_cold), 0.19 (ff_cold) |
-| model_trim_spread | model.post_trim_gain_db, mean less and plus three sigma of 16 seeds | 12.5 to 17.5 dB | 14.06 to 15.77 (tt), 13.79 to 16.16 (ss_hot), 13.91 to 15.96 (ss_hot_rhigh), 14.15 to 15.68 (ss_cold), 14.30 to 15.51 (ff_cold) |
+| model_trim_spread | model.post_trim_gain_db, mean less and plus three sigma of 16 seeds | 12.5 to 17.5 dB | 14.51 to 15.50 (tt), 14.25 to 15.50 (ss_hot), 14.32 to 15.48 (ss_hot_rhigh), 14.38 to 15.44 (ss_cold), 14.35 to 15.45 (ff_cold) |
+| model_trim_nominal | model.post_trim_gain_db, nominal sample | 14.5 to 15.5 dB | 14.97 (tt), 14.94 (ss_hot), 14.83 (ss_hot_rhigh), 14.90 (ss_cold), 14.80 (ff_cold) |
 | logic_bench, logic_reset | controller bench failures | at most 0 | 0, 0 |
 | logic_done_time | controller bench | at most 1000 ns | 975 ns |
 | flow_violations, slack_slow, slack_fast | stock OpenROAD flow on the controller | 0; at least 0 ns | 0; 0.50 ns; 0.15 ns |
 
-The planted faults were each caught: the DAC's bit order by dac_step (5.50 dB at ss_hot), the controller's commit flop by logic_bench (28 failures), the reference detector's sink drawn 7 um long by model_trim_spread (8.82 dB at ss_hot, three of the ten bounds outside), and lna_core's planted layout fault (dump_gate_line) by its LVS.
+The decision path's slope is 2.15 mV/dB at tt and 1.85 mV/dB at ss_hot (decision bench, nominal). Before the path was resized (circuits of 88d0442) the same 20 seeds gave decision_offset 0.35 (tt), 0.43 (ss_hot), 0.36 (ss_hot_rhigh), 0.29 (ss_cold) and 0.29 dB (ff_cold), with a detector offset of 0.44 mV and a comparator offset of 0.56 mV at 2.28 mV/dB.
+
+The planted faults were each caught: the DAC's bit order by dac_step (5.49 dB at ss_hot), the controller's commit flop by logic_bench (28 failures), the reference detector's sink drawn 7 um long by model_trim_nominal (12.48 dB at tt and 10.97 dB at ss_hot, four of the five corners outside 15 ± 0.5 dB), and lna_core's planted layout fault (dump_gate_line) by its LVS.
 
 The drawn core alone (`signoff run signoff/lna_core.toml`, Magic's netlist as extracted): core_noise_figure 3.00 dB at tt, 3.64 dB at ss_hot, 4.07 dB at ss_hot_rhigh, 2.65 dB at ss_cold and 2.53 dB at ff_cold.
 
-Longer records, each naming its run, all on the circuits and layout of a1dfb15 unless the line says otherwise:
+Longer records, each naming its run, all on the circuits and layout of 4110e8c unless the line says otherwise:
 
-- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, 2026-12-24): 8 fixed seeds a corner. tt 14.27 to 15.75 dB, mean 14.99 dB, sigma 0.40 dB; ss_hot 14.10 to 15.29 dB, mean 14.90 dB, sigma 0.38 dB; ff_cold 14.47 to 15.93 dB, mean 15.11 dB, sigma 0.41 dB. Every sample ends within 15 ± 1 dB; one ss_hot seed ends at 11111 (15.21 dB) and no ff_cold seed at 00000. At tt seven seeds draw 18.43 to 19.67 mW at their codes, and seed 7, trimmed 0.75 dB high to 10010, draws 20.42 mW against 20 mW: that stands in signoff/pending (power-mismatch). On the one-finger stage-1 reference (circuits of ea6ffba) three of eight ss_hot seeds ended at 11111, one of them at 14.47 dB.
-- doc/model_compare.rst (`make model-compare`, the model bench with the same eight seeds, extracted core, 2026-12-24): model mean and sigma 15.06 and 0.18 dB at tt, 15.18 and 0.20 dB at ss_hot, 15.02 and 0.14 dB at ff_cold, against 14.99 and 0.40, 14.90 and 0.38, and 15.11 and 0.41 dB from the transistor trims. The transistor trims spread about twice as far as the model, whose decision thresholds come from the decision bench. The two are compared by mean and sigma only: the model's decks and the trim deck draw different devices at one seed. The sampled noise column there is the spread between two draws, not the model's error; the nominal error is 0.18 dB at tt, 0.17 dB at ss_hot and 0.19 dB at ff_cold.
-- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, 2026-12-24): all five cases pass. The plain trim, the low-range start, both re-trims and the en toggle reach 01101 and 15.01 dB. The reference detector moves at most 0.34 mV between the bit-4 and bit-0 strobes (0.34 mV for the low-range start, 0.26 mV for the re-trim from 00000, 0.17 mV for the re-trim from 11111), inside detector_drift's 0.4 mV.
-- doc/crossings.rst (`make crossings`, extracted core, 2026-12-24): every binding row that the block benches hold is met at the seven crossings: noise figure at most 4.03 dB, S11 at most -10.06 dB, compression -19.05 dBm at worst, t_ready at most 1548 ns, and the core draws 1.0 to 4.0 uA with en low. The stretch rows, held at tt alone, are printed there at every crossing and gate nothing.
-- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core, 2026-12-24): largest step 0.280 dB over 20 seeds at tt (seed 7).
-- The stage1 bench over 80 seeds at tt (`signoff sim signoff/nemtrim.toml stage1 --corner tt --samples 80`, extracted core, 2026-12-24): 3.14 to 3.85 mA, sigma over mean 3.9 %. On the one-finger reference the stage-1 current ran from 2.42 to 4.52 mA over 10 seeds (sigma over mean 15 % over 20 seeds, schematic).
-- The dac bench over 40 other samples (`signoff sim signoff/nemtrim.toml dac --corner ss_hot,ff_cold --samples 40 --seed 3`, extracted core, 2026-12-24): untrimmed sigma 0.14 dB at ss_hot and 0.27 dB at ff_cold; code 11111 at ss_hot gives 14.94 dB at mean less three sigma and code 00000 at ff_cold 15.01 dB at mean plus three sigma, inside trim_reach_top's and trim_reach_bottom's limits.
-- The compression bench at ff_cold over 8 seeds (`signoff sim signoff/nemtrim.toml compression --corner ff_cold --samples 8`, extracted core, circuits of a1dfb15, 2026-12-23): -18.65 to -19.30 dBm, sigma 0.23 dB, against -20 dBm; -19.05 dBm on the nominal sample.
+- doc/trim_mismatch.rst (`make trim-mismatch`, extracted core, 2026-12-24): seeds 1 to 8 a corner, each with its code, S21, out/ref and vdo - vdr after done, and power. tt 14.64 to 15.75 dB, mean 14.95 dB, sigma 0.35 dB; ss_hot 14.46 to 15.06 dB, mean 14.82 dB, sigma 0.25 dB; ff_cold 14.60 to 15.52 dB, mean 14.90 dB, sigma 0.28 dB. Every sample ends within 15 ± 1 dB; two ss_hot seeds end at 11111 (15.00 and 15.05 dB) and no ff_cold seed at 00000. At ss_hot the 8-seed sigma agrees with decision_offset's within its sampling error; at tt and ff_cold it does not (ratios 1.80 and 1.68 against at most 1.59 in 90 % of draws), and seed 7 carries it: its follower pair draws 0.80 mV apart and it trims 0.88 dB high at tt. That stands in signoff/pending (trim-agreement). At tt seven seeds draw 19.20 to 19.97 mW at their codes and seed 7, at 10011, draws 20.75 mW against 20 mW: that stands in signoff/pending (power-mismatch).
+- doc/model_compare.rst (`make model-compare`, the model bench with the same eight seeds, extracted core, 2026-12-24): model mean and sigma 15.10 and 0.18 dB at tt, 15.01 and 0.17 dB at ss_hot, 15.03 and 0.13 dB at ff_cold, against 14.95 and 0.35, 14.82 and 0.25, and 14.90 and 0.28 dB from the transistor trims. The sigmas agree within their sampling error at ss_hot only. The model's means sit 0.13 to 0.19 dB higher because it targets 15 dB and does not see the refin pin's loading. The two are compared by mean and sigma only: the model's decks and the trim deck draw different devices at one seed. The nominal noise-figure error is 0.18 dB at tt, 0.17 dB at ss_hot and 0.19 dB at ff_cold.
+- doc/trim_cases.rst (`make trim-cases`, tt, extracted core, 2026-12-24): all five cases pass and reach 01101 and 14.85 dB. The reference detector moves at most 0.32 mV between the bit-4 and bit-0 strobes (0.32 mV for the low-range start, 0.26 mV for the re-trim from 00000, 0.08 mV for the re-trim from 11111), inside detector_drift's 0.4 mV.
+- doc/crossings.rst (`make crossings`, extracted core, 2026-12-24): every binding row that the block benches hold is met at the seven crossings: noise figure at most 4.03 dB, S11 at most -10.06 dB, compression -19.02 dBm at worst, detector time constant at most 18.8 ns, comparator decision at most 2.45 ns, t_ready at most 1548 ns, and the core draws 3.0 to 8.0 uA with en low (1.0 to 4.0 uA before the detector pair and comparator grew). The stretch rows, held at tt alone, are printed there at every crossing and gate nothing.
+- doc/dac_mismatch.rst (`make dac-mismatch`, extracted core, 2026-12-24): largest step 0.279 dB over 20 seeds at tt (seed 7).
+- The decision path in the trim deck's own netlist, seeds 1 to 40 at tt (a scratch deck made from the trim deck with en high from the operating point, the controller held in reset at code 10000 and both tones on): the pair's offset at equal amplitude has a sigma of 0.43 mV and follows its static offset seed by seed, against 0.31 mV over seeds 1 to 20 and 0.34 mV over seeds 1 to 80 in the decision bench's netlist (design notes, "Trim spread wider than the decision bench"). The deck is not in the project.
+- The stage1 bench over 80 seeds at tt (`signoff sim signoff/nemtrim.toml stage1 --corner tt --samples 80`, extracted core, circuits of a1dfb15, whose stage 1 and bias are those of 4110e8c): 3.14 to 3.85 mA, sigma over mean 3.9 %. On the one-finger reference the stage-1 current ran from 2.42 to 4.52 mA over 10 seeds (sigma over mean 15 % over 20 seeds, schematic).
+- The dac bench over 40 other samples (`signoff sim signoff/nemtrim.toml dac --corner ss_hot,ff_cold --samples 40 --seed 3`, extracted core, 2026-12-24): untrimmed sigma 0.14 dB at ss_hot and 0.27 dB at ff_cold; code 11111 at ss_hot gives 14.78 dB at mean less three sigma and code 00000 at ff_cold 14.84 dB at mean plus three sigma, inside trim_reach_top's and trim_reach_bottom's limits.
+- The compression bench at ff_cold over 8 seeds (`signoff sim signoff/nemtrim.toml compression --corner ff_cold --samples 8`, extracted core, circuits of a1dfb15, 2026-12-23): -18.65 to -19.30 dBm, sigma 0.23 dB, against -20 dBm; -19.05 dBm on the nominal sample (-19.00 dBm on the circuits of 4110e8c). Not rerun on the larger detector pair.
 
 ![High-range gain against trim code](doc/dac_gain.png)
 
-The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core of a1dfb15).
+The gain plot comes from `make plots` (the dac bench at the five corners on the extracted core of 4110e8c).
 
 Failing rows, open cases and unbuilt parts stand in signoff/pending.
 
