@@ -19,10 +19,11 @@ xmtail2 stail bias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.1
 xmpa an inp ptail ptail sky130_fd_pr__pfet_01v8 w=320 l=3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 xmpb ap inn ptail ptail sky130_fd_pr__pfet_01v8 w=320 l=3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
-* first-stage loads, 25 kohm for a gain near 6
-* Twice the current into half the load keeps the gain and the 0.3 V output level and halves
-* the pole that the second stage's gates set. Each load is two 2.8 um strips in series: a load
-* mismatch counts at the input as dR/R times n·Ut.
+* first-stage loads, 25 kohm for a gain near 4.6
+* Twice the current into half the load keeps the 0.3 V output level and halves the pole that
+* the second stage's gates set. The pair then sits in moderate inversion, so the gain fell from
+* about 6, and the latch's offset counts more at the input. Each load is two 2.8 um strips in
+* series: a load mismatch counts at the input as dR/R times n·Ut.
 xrla1 an lam vss sky130_fd_pr__res_high_po w=2.8 l=106.58
 xrla2 lam vss vss sky130_fd_pr__res_high_po w=2.8 l=106.58
 xrlb1 ap lbm vss sky130_fd_pr__res_high_po w=2.8 l=106.58
@@ -31,7 +32,7 @@ xrlb2 lbm vss vss sky130_fd_pr__res_high_po w=2.8 l=106.58
 * second preamplifier stage, same 0.3 V output level as the first
 * One stage of gain 6 left the 4 to 5 mV latch offset at about 0.8 mV on the input. Higher loads
 * would lift the latch gates and starve the latch pair at ss_cold, so a second stage adds the gain.
-* WL 144 um2 for about 0.7 mV of pair offset, which the first stage divides by 6.
+* WL 144 um2 for about 0.7 mV of pair offset, which the first stage divides by about 4.6.
 xmsa sp an stail stail sky130_fd_pr__pfet_01v8 w=96 l=1.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xmsb sn ap stail stail sky130_fd_pr__pfet_01v8 w=96 l=1.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xrsa1 sp sam vss sky130_fd_pr__res_high_po w=2.8 l=106.58
