@@ -46,6 +46,8 @@ refin ---------------------------> detector pair <------------------------------
 3. Raise trim_start just after a rising clk edge. The next rising edge is E0.
 4. Keep both tones until done rises, 19.5 periods (975 ns) later.
 
+The trim sets the gain at the supply and temperature at which it runs. At a held code the gain moves with both, so run the trim again whenever either has moved since the last trim.
+
 The controller decides the five bits MSB first in a trial register, four clocks a bit, and strobes the comparator once a bit (every 200 ns). The result is copied to code only when bit 0 is decided, so a trim aborted by en low leaves the last completed code in place.
 
 ## The drawn core
